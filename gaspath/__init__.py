@@ -1,0 +1,1 @@
+"""Measurement and model code for the gaspath 4-path down-converter."""

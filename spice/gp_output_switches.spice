@@ -1,0 +1,16 @@
+* gp_output_switches
+.subckt gp_output_switches path0 path1 path2 path3 ph0 ph1 ph2 ph3 readout vcm vss
+
+* switches, drains on readout
+* same size as the input switches, so one phase generator design drives both groups
+xsw0 readout ph0 path0 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
+xsw1 readout ph1 path1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
+xsw2 readout ph2 path2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
+xsw3 readout ph3 path3 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
+
+* holds the follower gate at vcm in the gaps between phases
+xcm readout vcm vss sky130_fd_pr__res_high_po w=0.35 l=43
+
+* wire loads
+cwro readout vss 10f
+.ends gp_output_switches
