@@ -1,0 +1,159 @@
+import math
+
+import pytest
+
+from gaspath.noise import (
+    FOLDING,
+    NoiseError,
+    decibels,
+    device_totals,
+    group_shares,
+    noise_factor,
+    read_densities,
+)
+from gaspath.noise_bench import GROUPS, figures
+
+BOLTZMANN = 1.380649e-23
+
+
+def thermal(ohms, celsius):
+    return 4 * BOLTZMANN * (celsius + 273.15) * ohms
+
+
+def series_pair(celsius):
+    # 50 ohm source and 50 ohm series resistor into an open output: each adds its own 4kTR
+    source = thermal(50, celsius)
+    return 2 * source, source
+
+
+def test_series_resistor_at_85_c():
+    total, source = series_pair(85)
+    assert decibels(noise_factor(total, source, 85)) == pytest.approx(10 * math.log10(1 + 358.15 / 290), abs=0.01)
+    assert decibels(noise_factor(total, source, 85)) == pytest.approx(3.49, abs=0.01)
+
+
+def test_series_resistor_at_290_k():
+    total, source = series_pair(290 - 273.15)
+    assert decibels(noise_factor(total, source, 290 - 273.15)) == pytest.approx(3.01, abs=0.01)
+
+
+def test_cold_corner_lowers_the_factor():
+    total, source = series_pair(-20)
+    assert noise_factor(total, source, -20) == pytest.approx(1 + 253.15 / 290, rel=1e-9)
+
+
+def test_folding_factor():
+    assert FOLDING == pytest.approx(1.2337, abs=1e-4)
+    assert decibels(FOLDING) == pytest.approx(0.912, abs=0.001)
+
+
+@pytest.mark.parametrize(
+    "total, source, celsius",
+    [(1e-18, 0.0, 27), (1e-18, 2e-18, 27), (2e-18, 1e-18, -300)],
+)
+def test_impossible_densities_fail(total, source, celsius):
+    with pytest.raises(NoiseError):
+        noise_factor(total, source, celsius)
+
+
+OUTPUT = """\
+No. of Data Rows : 1
+frequency = 5.000000e+07
+inoise_spectrum = 5.0e-18
+onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8 = 4.0e-18
+onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8.id = 3.9e-18
+onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8.1overf = 1.0e-19
+onoise_r.xdut.xbuf.xrf.rbody = 1.0e-18
+onoise_r.xdut.xbuf.xrf.rbody_thermal = 1.0e-18
+onoise_rsrc = 2.0e-18
+onoise_rsrc_thermal = 2.0e-18
+onoise_rsrc_1overf = 0.000000e+00
+onoise.m.xdut.xgen2.xs0.xp3.msky130_fd_pr__pfet_01v8 = 1.0e-18
+onoise_spectrum = 8.0e-18
+"""
+
+
+def test_device_totals_drop_their_parts():
+    totals = device_totals(read_densities(OUTPUT))
+    assert totals == {
+        "m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8": 4.0e-18,
+        "r.xdut.xbuf.xrf.rbody": 1.0e-18,
+        "rsrc": 2.0e-18,
+        "m.xdut.xgen2.xs0.xp3.msky130_fd_pr__pfet_01v8": 1.0e-18,
+    }
+
+
+def test_group_shares():
+    shares = group_shares(device_totals(read_densities(OUTPUT)), GROUPS)
+    assert shares["follower"] == pytest.approx(50)
+    assert shares["mirror"] == pytest.approx(12.5)
+    assert shares["source"] == pytest.approx(25)
+    assert shares["other"] == pytest.approx(12.5)
+    assert shares["input_switch"] == 0
+
+
+PHASES = """\
+v(vdd) = 1.8
+v(xdut.xcore.ph0) = 1.8
+v(xdut.ph2_0) = 1.79
+v(xdut.xcore.ph1) = 1e-7
+v(xdut.xcore.ph2) = 1e-7
+v(xdut.xcore.ph3) = 1e-7
+v(xdut.ph2_1) = 1e-7
+v(xdut.ph2_2) = 1e-7
+v(xdut.ph2_3) = 1e-7
+"""
+
+
+def test_bench_figures_at_290_k():
+    result = figures(PHASES + OUTPUT, 290 - 273.15)
+    # total 4 times the source: F = 1 + 3 before folding
+    assert result["path_nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-9)
+    assert result["nf_db"] == pytest.approx(10 * math.log10(4 * FOLDING), abs=1e-9)
+
+
+def test_bench_refuses_a_phase_left_off():
+    with pytest.raises(NoiseError, match="ph2_0 is at"):
+        figures(PHASES.replace("v(xdut.ph2_0) = 1.79", "v(xdut.ph2_0) = 0.9") + OUTPUT, 27)
+    with pytest.raises(NoiseError, match="ph3 is at"):
+        figures(PHASES.replace("v(xdut.xcore.ph3) = 1e-7", "v(xdut.xcore.ph3) = 1.8") + OUTPUT, 27)
+    with pytest.raises(NoiseError, match="does not print"):
+        figures(OUTPUT, 27)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "no onoise_spectrum"),
+        (OUTPUT.replace("onoise_spectrum = 8.0e-18\n", ""), "no onoise_spectrum"),
+        (OUTPUT.replace("= 4.0e-18", "= 4.0e-1x"), "not a number"),
+        (OUTPUT.replace("= 4.0e-18", "= nan"), "not a number"),
+        (OUTPUT.replace("= 4.0e-18", "= -4.0e-18"), "non-negative"),
+        (OUTPUT + "onoise_rsrc = 2.0e-18\n", "printed twice"),
+        (OUTPUT.replace("onoise_spectrum = 8.0e-18", "onoise_spectrum = 9.0e-18"), "add up"),
+    ],
+)
+def test_garbled_output_fails(text, message):
+    with pytest.raises(NoiseError, match=message):
+        device_totals(read_densities(text))
+
+
+def test_output_without_devices_fails():
+    with pytest.raises(NoiseError, match="no device"):
+        device_totals(read_densities("onoise_spectrum = 1e-18\n"))
+
+
+def test_bench_needs_the_source():
+    text = PHASES + OUTPUT.replace("onoise_rsrc", "onoise_rload")
+    with pytest.raises(NoiseError, match="rsrc"):
+        figures(text, 27)
+
+
+def test_missing_run_prints_no_figure(monkeypatch, capsys):
+    from gaspath import noise_bench
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert noise_bench.main() == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "SIGNOFF_DIR is not set" in captured.err
