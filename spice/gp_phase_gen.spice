@@ -2,37 +2,53 @@
 
 .subckt gp_clock_receiver inp inn outp outn vdd vss
 * main inverters; outp follows inp
-xn1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 14/35 um drive two nand inputs in about 28 ps with 3.3 and 2.6 mV threshold sigma
+xn1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
+xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.7 ps=43.7
+xn2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
+xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.7 ps=43.7
 
-* cross-coupled pair, a quarter of the main inverters
-xn3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp3 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xn4 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* cross-coupled pair, a fifth of the main inverters, ties the outputs to the inputs' crossing
+xn3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp3 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xn4 outp outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+
 cwp outp vss 3f
 cwn outn vss 3f
 .ends gp_clock_receiver
 
+* A phase is T/4 wide plus the alternating sum of the rise-minus-fall delays of its five stages,
+* receiver to gate. Every stage has about the same rise-to-fall ratio, and the nand and second
+* inverter are sized slower than the receiver and the other two inverters, so the imbalances
+* cancel as the n-to-p strength moves with the corner. The cross-coupled pair does not null the
+* receiver's own imbalance, which is why the receiver counts as a stage of the sum.
 .subckt gp_phase_slice a b ph vdd vss
-* nand2, a starts the pulse and sits next to the output
-xna nx a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nand2; a starts the pulse and sits next to the output, b ends it
+* 7 um keeps the a device, which times the start, to 4.9 mV threshold sigma
+xna nx a mid vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.01 as=2.03 pd=7.58 ps=15.2
+* wider than a, so the stack's fall tracks the inverters' from ss_cold to ff_hot
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
+* minimum, because b is already low whenever a falls
 xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* b-rise against a-fall near the inverters' ratio; this width centres the width error at tt
+xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=16.6 l=0.15 nf=2 ad=2.41 as=4.81 pd=17.2 ps=34.4
 
-* tapered buffer
-xn1 n1 nx vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xp1 n1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
-xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
-cwnx nx vss 1f
-cwn1 n1 vss 1f
-cwn2 n2 vss 2f
+* inverters, p 2.2 to 2.5 times n for a rise-to-fall ratio near 1.15 at tt
+* first inverter as wide as the second, so it is a fast stage of the sum
+xn1 n1 nx vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
+xp1 n1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.78 pd=23.2 ps=34.7
+* fanout of two into the last stage, the slow stage that balances the receiver
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+* switch gate (14 to 26 fF over its swing) and 8 fF of wire; larger sizes gain little edge
+* against their own drain load
+xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.91 pd=19.2 ps=28.7
+xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+
+cwnx nx vss 2f
+cwn1 n1 vss 2f
+cwn2 n2 vss 3f
 .ends gp_phase_slice
 
 .subckt gp_phase_gen ip in qp qn ph0 ph1 ph2 ph3 vdd vss
@@ -44,6 +60,11 @@ xs0 i qb ph0 vdd vss gp_phase_slice
 xs1 q i ph1 vdd vss gp_phase_slice
 xs2 ib q ph2 vdd vss gp_phase_slice
 xs3 qb ib ph3 vdd vss gp_phase_slice
+
+cwip ip vss 5f
+cwin in vss 5f
+cwqp qp vss 5f
+cwqn qn vss 5f
 cwi i vss 4f
 cwib ib vss 4f
 cwq q vss 4f
