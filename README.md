@@ -73,7 +73,7 @@ CPU time of one run of each testbench at tt on this machine, from ngspice's own 
 | compression | eleven input levels from -26 to -3 dBm, 30 ns each | 73 s |
 | noise | .op and .noise of the on-state path | 2 s |
 
-CI_TIMES_PLACEHOLDER
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 3 min 43 s of wall time with 8 jobs and 11 min 36 s with `JOBS=2`, each about 23 CPU minutes, on 2026-12-23 on an 8-core machine. The converter's 16 mismatch samples take about 60% of it.
 
 ## Use
 
