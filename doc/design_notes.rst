@@ -46,3 +46,8 @@ Phase generator power
 ---------------------
 
 The matched phase generators draw about 11.5 mW at tt in the phases bench (7.2 mW in the input group, of which the receivers take 1.9 mW, and about 2 mW in the output group), against 2 mW in the plan's budget. The receivers and NAND devices are wide for threshold matching, and the stages are balanced in delay rather than scaled at the smallest fanout. This leaves little margin under the 14 mW power row once the follower moves to 2 mA.
+
+Phases at the crossings
+-----------------------
+
+The phases bench was run once by hand at three crossings, outside CI and before ``make crossings`` exists. It gave -0.257% at ss, 1.7 V and 85 C, 0.046% at ff, 1.7 V and 85 C, and -0.397% at ff, 1.9 V and -20 C. The last is inside 0.5% but outside the 0.2% systematic budget, because the NAND and the last stage shift their ratios differently there. None of the eleven sizes that were varied lowered both ff crossings at once, and with mismatch added the ff, 1.9 V, -20 C case is likely to pass 0.5%. The passives crossings were not run.
