@@ -46,8 +46,12 @@ cload out 0 2p
 set wr_singlescale
 set wr_vecnames
 
+* the post needs a record for every level listed here
+set levels = ( -26 -16 -12 -10 -9 -8 -7 -6 -5 -4 -3 )
+echo $levels > levels.txt
+
 * 10 ns of settling, then 20 ns recorded, so 450 MHz falls on a 50 MHz bin
-foreach dbm -26 -16 -12 -10 -9 -8 -7 -6 -5 -4 -3
+foreach dbm $levels
   alterparam level = $dbm
   reset
   save v(out) v(vdd) @m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8[id]

@@ -19,6 +19,7 @@ SOURCE_OHMS = 50.0
 START = 10e-9
 STOP = 30e-9
 
+LEVELS = "levels.txt"
 FILE = re.compile(r"compression_(-?\d+(?:\.\d+)?)\.txt")
 COLUMNS = ("v(out)", "source_vds", "follower_id")
 
@@ -75,8 +76,22 @@ def level_name(dbm):
     return f"{sign}{abs(dbm):g}dbm".replace(".", "p")
 
 
+def listed_levels(directory):
+    """Input levels in dBm that the deck wrote to levels.txt before its runs."""
+    path = Path(directory) / LEVELS
+    if not path.is_file():
+        raise CompressionError(f"{path}: no list of input levels")
+    try:
+        levels = [float(field) for field in path.read_text().split()]
+    except ValueError:
+        raise CompressionError(f"{path}: not a list of numbers") from None
+    if not levels:
+        raise CompressionError(f"{path}: empty list of input levels")
+    return levels
+
+
 def records(directory):
-    """Input level in dBm and record path for each compression_LEVEL.txt."""
+    """Input level in dBm and record path for each compression_LEVEL.txt, one for every listed level."""
     found = {}
     for path in Path(directory).glob("compression_*.txt"):
         match = FILE.fullmatch(path.name)
@@ -85,6 +100,14 @@ def records(directory):
         found[float(match.group(1))] = path
     if not found:
         raise CompressionError(f"{directory}: no compression_LEVEL.txt records")
+
+    listed = set(listed_levels(directory))
+    missing = sorted(listed - set(found))
+    extra = sorted(set(found) - listed)
+    if missing:
+        raise CompressionError(f"{directory}: no record for the listed levels {missing} dBm")
+    if extra:
+        raise CompressionError(f"{directory}: records for levels {extra} dBm that levels.txt does not list")
     return dict(sorted(found.items()))
 
 

@@ -124,7 +124,18 @@ def write_record(path, amplitude, follower_min=0.4e-3, vds_min=0.3):
     path.write_text("\n".join(rows) + "\n")
 
 
-def run_post(directory, monkeypatch, capsys):
+def list_levels(directory):
+    levels = []
+    for path in directory.glob("compression_*.txt"):
+        match = compression.FILE.fullmatch(path.name)
+        if match:
+            levels.append(float(match.group(1)))
+    (directory / "levels.txt").write_text(" ".join(f"{level:g}" for level in sorted(levels)) + "\n")
+
+
+def run_post(directory, monkeypatch, capsys, listed=True):
+    if listed:
+        list_levels(directory)
     monkeypatch.setenv("SIGNOFF_DIR", str(directory))
     status = compression.main()
     captured = capsys.readouterr()
@@ -193,3 +204,36 @@ def test_missing_records_fail(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert printed == {}
     assert "no compression_LEVEL.txt" in error
+
+
+def test_a_listed_level_without_its_record_fails(tmp_path, monkeypatch, capsys):
+    for dbm in COARSE:
+        write_record(tmp_path / f"compression_{dbm}.txt", source_emf(dbm) / 2 * 10 ** (tanh_gain(dbm, 0.2) / 20))
+    list_levels(tmp_path)
+    (tmp_path / f"compression_{COARSE[-2]}.txt").unlink()
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, listed=False)
+    assert status == 1
+    assert printed == {}
+    assert "no record for the listed levels" in error
+
+
+def test_an_unlisted_record_fails(tmp_path, monkeypatch, capsys):
+    for dbm in COARSE:
+        write_record(tmp_path / f"compression_{dbm}.txt", source_emf(dbm) / 2)
+    list_levels(tmp_path)
+    write_record(tmp_path / "compression_-1.txt", source_emf(-1) / 2)
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, listed=False)
+    assert status == 1
+    assert printed == {}
+    assert "does not list" in error
+
+
+@pytest.mark.parametrize("text, message", [(None, "no list of input levels"), ("", "empty list"), ("-26 x\n", "not a list")])
+def test_a_missing_or_garbled_level_list_fails(tmp_path, monkeypatch, capsys, text, message):
+    write_record(tmp_path / "compression_-26.txt", source_emf(-26) / 2)
+    if text is not None:
+        (tmp_path / "levels.txt").write_text(text)
+    status, printed, error = run_post(tmp_path, monkeypatch, capsys, listed=False)
+    assert status == 1
+    assert printed == {}
+    assert message in error
