@@ -11,7 +11,7 @@ The first phase generator had minimum-size receivers and NAND gates. Its 16 mism
 Mirror noise above its share
 ----------------------------
 
-With a 0.8 pF filter capacitor on the mirror gate, the mirror made 9.5% of the output noise at tt and 12.9% at ff_hot, against the 10% that the design review allows it. The 107 kohm filter resistor's own noise was the cause, because a corner of 2 MHz cuts it only about 25 times at 50 MHz. The capacitor was raised to 1.8 pF (30 um square), which leaves the mirror at 4.0% or less at every corner and lowers the noise figure by 0.3 to 0.5 dB.
+With a 0.8 pF filter capacitor on the mirror gate, the mirror made 9.5% of the output noise at tt and 12.9% at ff_hot, against the 10% that the design review allows it. The 100 kohm filter resistor's own noise was the cause, because a corner of 2 MHz cuts it only about 25 times at 50 MHz. The capacitor was raised to 1.8 pF (30 um square), which leaves the mirror at 4.0% or less at every corner and lowers the noise figure by 0.3 to 0.5 dB.
 
 Follower bias below 1 mA
 ------------------------

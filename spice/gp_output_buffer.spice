@@ -12,7 +12,7 @@ xcs out bias vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=0.35 nf=21 ad=19.14 as=19.1
 xref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * mirror gate filter
-* 107 kohm and 1.8 pF put the corner near 0.8 MHz, so neither the reference nor the resistor adds much noise at 50 MHz
+* about 100 kohm and 1.8 pF put the corner near 0.9 MHz, so neither the reference nor the resistor adds much noise at 50 MHz
 xrf ibias bias vss sky130_fd_pr__res_high_po w=0.35 l=107
 xcf bias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -8,7 +8,7 @@ xsw1 readout ph1 path1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 
 xsw2 readout ph2 path2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
 xsw3 readout ph3 path3 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
 
-* holds the follower gate at vcm in the gaps between phases
+* holds the follower gate at vcm in the gaps between phases; about 40 kohm, so it draws little of the path signal through the on switch
 xcm readout vcm vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * wire loads
