@@ -1,4 +1,4 @@
-"""Noise bench: .op and .noise of the on-state path, input phase 0 and output phase 0 held high."""
+"""Noise bench: benches/noise.sp on the cells that signoff supplies, with contributions grouped by terminals."""
 
 import os
 import re
@@ -6,73 +6,37 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gaspath.netlist import NetlistError, flatten, owner
 from gaspath.noise import FOLDING, NoiseError, decibels, device_totals, group_shares, noise_factor, read_densities
 from gaspath.worst import print_figures
 
+DECK = Path("benches/noise.sp")
 TOP = Path("spice/gaspath.spice")
-
-# the paths' own baseband, |fin - f1|
-FREQUENCY = 50e6
+TOP_INCLUDE = ".include ../spice/gaspath.spice"
 
 # an on phase must sit within this fraction of vdd from its rail
 RAIL_MARGIN = 0.05
 
-DECK = """\
-gaspath noise, on-state path of input phase 0 and output phase 0
-.include {header}
-.include {netlist}
-
-{top}
-.param vcm=0.2
-
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-vvcm vcm 0 {{vcm}}
-iref ibias 0 100u
-
-* source, whose resistor ngspice holds at the corner temperature
-vsig src 0 dc {{vcm}} ac 1
-rsrc src rf 50
-
-* clocks at rest with ip and qn high, so phase 0 of both groups is on
-v1ip clk1_ip 0 {{vdd}}
-v1in clk1_in 0 0
-v1qp clk1_qp 0 0
-v1qn clk1_qn 0 {{vdd}}
-v2ip clk2_ip 0 {{vdd}}
-v2in clk2_in 0 0
-v2qp clk2_qp 0 0
-v2qn clk2_qn 0 {{vdd}}
-
-xdut rf clk1_ip clk1_in clk1_qp clk1_qn clk2_ip clk2_in clk2_qp clk2_qn vcm ibias out vdd vss gaspath
-cload out 0 2p
-
-* KLU gives wrong .noise results in this ngspice build
-.options sparse
-
-.control
-set num_threads=1
-set sqrnoise
-op
-print v(vdd) {phases}
-noise v(out) vsig lin 1 {frequency} {frequency} 1
-setplot noise1
-print all
-.endc
-.end
-"""
-
 ON = ("xdut.xcore.ph0", "xdut.ph2_0")
 OFF = ("xdut.xcore.ph1", "xdut.xcore.ph2", "xdut.xcore.ph3", "xdut.ph2_1", "xdut.ph2_2", "xdut.ph2_3")
 
+PATHS = [f"xdut.path{k}" for k in range(4)]
+
+
+def cm_resistor(device):
+    return device.resistor and any(device.joins(net, "vcm") for net in PATHS + ["xdut.readout"])
+
+
+# devices by the nets on their terminals, because an extracted cell is flat and renumbered
 GROUPS = {
-    "source": lambda name: name == "rsrc",
-    "input_switch": lambda name: name.startswith("m.xdut.xcore.xsw.xsw"),
-    "output_switch": lambda name: name.startswith("m.xdut.xout.xsw"),
-    "cm_resistors": lambda name: name.startswith(("r.xdut.xcore.xsw.xcm", "r.xdut.xout.xcm")),
-    "follower": lambda name: name.startswith("m.xdut.xbuf.xfol."),
-    "current_source": lambda name: name.startswith("m.xdut.xbuf.xcs."),
-    "mirror": lambda name: name.startswith(("m.xdut.xbuf.xref.", "r.xdut.xbuf.xrf.")),
+    "source": lambda device: device.resistor and device.joins("src", "rf"),
+    "input_switch": lambda device: device.transistor and any(device.joins("rf", net) for net in PATHS),
+    "output_switch": lambda device: device.transistor and any(device.joins("xdut.readout", net) for net in PATHS),
+    "cm_resistors": cm_resistor,
+    "follower": lambda device: device.transistor and device.nodes[1] == "xdut.readout",
+    "current_source": lambda device: device.transistor and device.nodes[1] == "xdut.xbuf.bias",
+    "mirror": lambda device: (device.transistor and device.nodes[1] == "ibias")
+    or (device.resistor and device.joins("ibias", "xdut.xbuf.bias")),
 }
 
 
@@ -83,12 +47,47 @@ def environment(name):
     return value
 
 
-def top_subcircuit():
-    # the blocks come from SIGNOFF_NETLIST, so the top's own includes are dropped
-    if not TOP.is_file():
-        raise NoiseError(f"{TOP}: no such file")
-    lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
-    return "\n".join(lines)
+def read(path):
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such file")
+    return path.read_text()
+
+
+def complete(deck, top, header, netlist):
+    """The deck with the top's include replaced by the corner's models, the cells and the top itself."""
+    lines = deck.splitlines()
+    if sum(line.strip() == TOP_INCLUDE for line in lines) != 1:
+        raise NoiseError(f"{DECK} must hold the line '{TOP_INCLUDE}' exactly once")
+    # the blocks come from the netlist, so the top's own includes are dropped
+    body = [line for line in top.splitlines() if not line.lower().startswith(".include")]
+    replacement = [f".include {header}", f".include {netlist}", "", *body]
+    completed = []
+    for line in lines:
+        completed.extend(replacement if line.strip() == TOP_INCLUDE else [line])
+    return "\n".join(completed) + "\n"
+
+
+def circuit(completed, netlist_text):
+    """The bench's devices, from the completed deck (title dropped) and the cells it includes."""
+    text = "\n".join(completed.splitlines()[1:]) + "\n" + netlist_text
+    try:
+        return flatten(text)
+    except NetlistError as error:
+        raise NoiseError(f"netlist: {error}") from None
+
+
+def classify(devices, totals):
+    """Name tests for group_shares, after checking that every group holds a device and a noise vector."""
+    owners = {name: owner(name, devices) for name in totals}
+    tests = {}
+    for label, belongs in GROUPS.items():
+        if not any(belongs(device) for device in devices):
+            raise NoiseError(f"no device of the netlist belongs to the {label}")
+        members = {name for name, device in owners.items() if device is not None and belongs(device)}
+        if not members:
+            raise NoiseError(f"no noise contribution belongs to the {label}")
+        tests[label] = members.__contains__
+    return tests
 
 
 def node_voltages(text, nodes):
@@ -115,11 +114,8 @@ def check_phases(text):
             raise NoiseError(f"{node} is at {voltages[node]:.3g} V, not low")
 
 
-def run(directory, header, netlist):
-    phases = " ".join(f"v({node})" for node in (*ON, *OFF))
-    deck = DECK.format(header=header, netlist=netlist, top=top_subcircuit(), phases=phases, frequency=f"{FREQUENCY:g}")
-    (directory / "noise.sp").write_text(deck)
-
+def run(directory, completed):
+    (directory / "noise.sp").write_text(completed)
     result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (directory / "noise.log").write_text(text)
@@ -131,7 +127,7 @@ def run(directory, header, netlist):
     return text
 
 
-def figures(text, temperature_c):
+def figures(text, temperature_c, devices):
     check_phases(text)
     densities = read_densities(text)
     totals = device_totals(densities)
@@ -140,7 +136,7 @@ def figures(text, temperature_c):
 
     path = noise_factor(densities["onoise_spectrum"], totals["rsrc"], temperature_c)
     result = {"nf_db": decibels(FOLDING * path), "path_nf_db": decibels(path)}
-    for label, share in group_shares(totals, GROUPS).items():
+    for label, share in group_shares(totals, classify(devices, totals)).items():
         result[f"{label}_pct"] = share
     return result
 
@@ -149,8 +145,10 @@ def main():
     try:
         directory = Path(environment("SIGNOFF_DIR"))
         temperature = float(environment("SIGNOFF_TEMP"))
-        text = run(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        result = figures(text, temperature)
+        netlist = Path(environment("SIGNOFF_NETLIST"))
+        completed = complete(read(DECK), read(TOP), environment("SIGNOFF_HEADER"), netlist)
+        devices = circuit(completed, read(netlist))
+        result = figures(run(directory, completed), temperature, devices)
     except (NoiseError, OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -11,7 +12,7 @@ from gaspath.noise import (
     noise_factor,
     read_densities,
 )
-from gaspath.noise_bench import GROUPS, figures
+from gaspath.noise_bench import DECK, TOP, TOP_INCLUDE, circuit, classify, complete, figures
 
 BOLTZMANN = 1.380649e-23
 
@@ -56,40 +57,83 @@ def test_impossible_densities_fail(total, source, celsius):
         noise_factor(total, source, celsius)
 
 
+CASES = Path(__file__).parent / "cases"
+SPICE = Path(__file__).parent.parent / "spice"
+
+
+def bench_devices(cells=None):
+    # the renumbered core and generator stand in for extracted cells, the rest is the project's schematic
+    cells = cells or (CASES / "renumbered_cells.spice").read_text()
+    netlist = cells + (SPICE / "gp_output_switches.spice").read_text() + (SPICE / "gp_output_buffer.spice").read_text()
+    completed = complete(DECK.read_text(), TOP.read_text(), "header.spice", "cells.spice")
+    return circuit(completed, netlist)
+
+
 OUTPUT = """\
 No. of Data Rows : 1
 frequency = 5.000000e+07
 inoise_spectrum = 5.0e-18
-onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8 = 4.0e-18
-onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8.id = 3.9e-18
+onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8 = 3.0e-18
+onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8.id = 2.9e-18
 onoise.m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8.1overf = 1.0e-19
-onoise_r.xdut.xbuf.xrf.rbody = 1.0e-18
-onoise_r.xdut.xbuf.xrf.rbody_thermal = 1.0e-18
+onoise.m.xdut.xbuf.xcs.msky130_fd_pr__pfet_01v8 = 1.0e-18
+onoise_r.xdut.xbuf.xrf.rbody = 0.5e-18
+onoise_r.xdut.xbuf.xrf.rbody_thermal = 0.5e-18
 onoise_rsrc = 2.0e-18
 onoise_rsrc_thermal = 2.0e-18
 onoise_rsrc_1overf = 0.000000e+00
-onoise.m.xdut.xgen2.xs0.xp3.msky130_fd_pr__pfet_01v8 = 1.0e-18
+onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8_lvt = 0.25e-18
+onoise.m.xdut.xcore.x6.msky130_fd_pr__nfet_01v8_lvt = 0.25e-18
+onoise_r.xdut.xcore.x11.rbody = 0.1e-18
+onoise_r.xdut.xout.xcm.rbody = 0.1e-18
+onoise.m.xdut.xout.xsw0.msky130_fd_pr__nfet_01v8_lvt = 0.3e-18
+onoise.m.xdut.xgen2.x1.msky130_fd_pr__pfet_01v8 = 0.5e-18
 onoise_spectrum = 8.0e-18
 """
 
 
 def test_device_totals_drop_their_parts():
     totals = device_totals(read_densities(OUTPUT))
-    assert totals == {
-        "m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8": 4.0e-18,
-        "r.xdut.xbuf.xrf.rbody": 1.0e-18,
-        "rsrc": 2.0e-18,
-        "m.xdut.xgen2.xs0.xp3.msky130_fd_pr__pfet_01v8": 1.0e-18,
-    }
+    assert totals["m.xdut.xbuf.xfol.msky130_fd_pr__pfet_01v8"] == 3.0e-18
+    assert totals["r.xdut.xbuf.xrf.rbody"] == 0.5e-18
+    assert totals["rsrc"] == 2.0e-18
+    assert len(totals) == 10
 
 
-def test_group_shares():
-    shares = group_shares(device_totals(read_densities(OUTPUT)), GROUPS)
-    assert shares["follower"] == pytest.approx(50)
-    assert shares["mirror"] == pytest.approx(12.5)
+def test_groups_follow_terminals_of_renumbered_devices():
+    totals = device_totals(read_densities(OUTPUT))
+    shares = group_shares(totals, classify(bench_devices(), totals))
     assert shares["source"] == pytest.approx(25)
-    assert shares["other"] == pytest.approx(12.5)
-    assert shares["input_switch"] == 0
+    assert shares["input_switch"] == pytest.approx(6.25)
+    assert shares["output_switch"] == pytest.approx(3.75)
+    assert shares["cm_resistors"] == pytest.approx(2.5)
+    assert shares["follower"] == pytest.approx(37.5)
+    assert shares["current_source"] == pytest.approx(12.5)
+    assert shares["mirror"] == pytest.approx(6.25)
+    assert shares["other"] == pytest.approx(6.25)
+
+
+def test_a_group_with_no_device_fails():
+    # every switch drain moved off rf, as a mis-wired extraction would have it
+    cells = (CASES / "renumbered_cells.spice").read_text()
+    cells = cells.replace(" rf ph", " rf_stub ph").replace(" ph2 rf ", " ph2 rf_stub ").replace(" ph0 rf ", " ph0 rf_stub ")
+    totals = device_totals(read_densities(OUTPUT))
+    with pytest.raises(NoiseError, match="no device of the netlist belongs to the input_switch"):
+        classify(bench_devices(cells), totals)
+
+
+def test_a_group_with_no_noise_vector_fails():
+    text = OUTPUT.replace("onoise.m.xdut.xcore.x5.", "onoise.m.xdut.xcore.x50.").replace(
+        "onoise.m.xdut.xcore.x6.", "onoise.m.xdut.xcore.x60."
+    )
+    totals = device_totals(read_densities(text))
+    with pytest.raises(NoiseError, match="no noise contribution belongs to the input_switch"):
+        classify(bench_devices(), totals)
+
+
+def test_deck_needs_its_top_include():
+    with pytest.raises(NoiseError, match="exactly once"):
+        complete(DECK.read_text().replace(TOP_INCLUDE, ""), TOP.read_text(), "h", "n")
 
 
 PHASES = """\
@@ -106,7 +150,7 @@ v(xdut.ph2_3) = 1e-7
 
 
 def test_bench_figures_at_290_k():
-    result = figures(PHASES + OUTPUT, 290 - 273.15)
+    result = figures(PHASES + OUTPUT, 290 - 273.15, bench_devices())
     # total 4 times the source: F = 1 + 3 before folding
     assert result["path_nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-9)
     assert result["nf_db"] == pytest.approx(10 * math.log10(4 * FOLDING), abs=1e-9)
@@ -114,11 +158,11 @@ def test_bench_figures_at_290_k():
 
 def test_bench_refuses_a_phase_left_off():
     with pytest.raises(NoiseError, match="ph2_0 is at"):
-        figures(PHASES.replace("v(xdut.ph2_0) = 1.79", "v(xdut.ph2_0) = 0.9") + OUTPUT, 27)
+        figures(PHASES.replace("v(xdut.ph2_0) = 1.79", "v(xdut.ph2_0) = 0.9") + OUTPUT, 27, bench_devices())
     with pytest.raises(NoiseError, match="ph3 is at"):
-        figures(PHASES.replace("v(xdut.xcore.ph3) = 1e-7", "v(xdut.xcore.ph3) = 1.8") + OUTPUT, 27)
+        figures(PHASES.replace("v(xdut.xcore.ph3) = 1e-7", "v(xdut.xcore.ph3) = 1.8") + OUTPUT, 27, bench_devices())
     with pytest.raises(NoiseError, match="does not print"):
-        figures(OUTPUT, 27)
+        figures(OUTPUT, 27, bench_devices())
 
 
 @pytest.mark.parametrize(
@@ -126,9 +170,9 @@ def test_bench_refuses_a_phase_left_off():
     [
         ("", "no onoise_spectrum"),
         (OUTPUT.replace("onoise_spectrum = 8.0e-18\n", ""), "no onoise_spectrum"),
-        (OUTPUT.replace("= 4.0e-18", "= 4.0e-1x"), "not a number"),
-        (OUTPUT.replace("= 4.0e-18", "= nan"), "not a number"),
-        (OUTPUT.replace("= 4.0e-18", "= -4.0e-18"), "non-negative"),
+        (OUTPUT.replace("= 3.0e-18", "= 3.0e-1x"), "not a number"),
+        (OUTPUT.replace("= 3.0e-18", "= nan"), "not a number"),
+        (OUTPUT.replace("= 3.0e-18", "= -3.0e-18"), "non-negative"),
         (OUTPUT + "onoise_rsrc = 2.0e-18\n", "printed twice"),
         (OUTPUT.replace("onoise_spectrum = 8.0e-18", "onoise_spectrum = 9.0e-18"), "add up"),
     ],
@@ -146,7 +190,7 @@ def test_output_without_devices_fails():
 def test_bench_needs_the_source():
     text = PHASES + OUTPUT.replace("onoise_rsrc", "onoise_rload")
     with pytest.raises(NoiseError, match="rsrc"):
-        figures(text, 27)
+        figures(text, 27, bench_devices())
 
 
 def test_missing_run_prints_no_figure(monkeypatch, capsys):
