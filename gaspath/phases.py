@@ -164,6 +164,19 @@ def edge_times(time, values, vdd, start):
     return rise.mean(), fall.mean()
 
 
+def gate_extremes(waves, start, prefixes=GROUPS):
+    """Highest and lowest voltage of every switch gate after start, for the device rating."""
+    after = waves["time"] >= start
+    figures = {}
+    for prefix in prefixes:
+        for k, name in enumerate(GROUPS[prefix][1]):
+            figures[f"{prefix}{k}_gate_max_v"] = float(waves[name][after].max())
+            figures[f"{prefix}{k}_gate_min_v"] = float(waves[name][after].min())
+    figures["gate_max_v"] = max(value for key, value in figures.items() if key.endswith("_max_v"))
+    figures["gate_min_v"] = min(value for key, value in figures.items() if key.endswith("_min_v"))
+    return figures
+
+
 def measure(path, vdd, start=SETTLE):
     names = [name for _, group in GROUPS.values() for name in group]
     names += [node(name) for name in ("i", "ib", "q", "qb")]
@@ -191,10 +204,27 @@ def measure(path, vdd, start=SETTLE):
         raise MeasurementError(f"gate edges: {error}") from None
     figures["in0_gate_rise_ps"] = 1e12 * rise
     figures["in0_gate_fall_ps"] = 1e12 * fall
+    figures.update(gate_extremes(waves, start))
     return figures
 
 
-def main():
+def measure_group(path, vdd, prefix, start=SETTLE):
+    """Widths and gate extremes of one group alone, for the benches of the drawn cells."""
+    period, group = GROUPS[prefix]
+    waves = read_waves(path, group)
+    widths, centres = group_figures(waves, prefix, period, group, vdd / 2, start)
+    _, value = worst(widths, score=abs)
+    figures = {"width_error_pct": abs(value)}
+    figures.update(widths)
+    figures.update(centres)
+    figures.update(gate_extremes(waves, start, [prefix]))
+    return figures
+
+
+def main(arguments=()):
+    if len(arguments) > 1 or (arguments and arguments[0] not in GROUPS):
+        print(f"phases: the one optional argument is a group, {' or '.join(GROUPS)}", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     supply = os.environ.get("SIGNOFF_VDD")
     if not folder or not supply:
@@ -207,7 +237,10 @@ def main():
         return 2
 
     try:
-        figures = measure(Path(folder) / WAVES, vdd)
+        if arguments:
+            figures = measure_group(Path(folder) / WAVES, vdd, arguments[0])
+        else:
+            figures = measure(Path(folder) / WAVES, vdd)
     except (WaveformError, MeasurementError) as error:
         print(f"phases: {error}", file=sys.stderr)
         return 1
@@ -216,4 +249,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

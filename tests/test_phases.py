@@ -158,10 +158,10 @@ def test_worst_is_the_largest_magnitude_printed_positive(tmp_path, in_errors, ou
     assert figures["width_error_pct"] == pytest.approx(expected, abs=1e-5)
 
 
-def run_main(monkeypatch, folder, vdd="1.8"):
+def run_main(monkeypatch, folder, vdd="1.8", arguments=()):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
-    return phases.main()
+    return phases.main(arguments)
 
 
 def test_missing_waveform_fails_with_no_figure(tmp_path, monkeypatch, capsys):
@@ -215,3 +215,46 @@ def test_empty_waveform_fails(tmp_path):
     path.write_text("")
     with pytest.raises(WaveformError, match="empty"):
         measure(path, VDD)
+
+
+def test_gate_extremes_find_the_bump(tmp_path):
+    waves, _ = bench_waves()
+    late = waves["time"] > 5e-9
+    high = np.nonzero(late & (waves["v(xdut.ph2_1)"] == VDD))[0][3]
+    low = np.nonzero(late & (waves["v(xdut.xcore.ph3)"] == 0))[0][3]
+    waves["v(xdut.ph2_1)"][high] = 2.01
+    waves["v(xdut.xcore.ph3)"][low] = -0.07
+    # before the settling time, so not counted
+    waves["v(xdut.xcore.ph0)"][10] = 2.5
+    figures = measure(write(tmp_path / "phases.txt", waves), VDD)
+    assert figures["out1_gate_max_v"] == pytest.approx(2.01)
+    assert figures["gate_max_v"] == pytest.approx(2.01)
+    assert figures["in3_gate_min_v"] == pytest.approx(-0.07)
+    assert figures["gate_min_v"] == pytest.approx(-0.07)
+    assert figures["in0_gate_max_v"] == pytest.approx(VDD)
+    assert figures["in0_gate_min_v"] == pytest.approx(0)
+
+
+def group_columns(waves, prefix):
+    names = ["time"] + phases.GROUPS[prefix][1]
+    return {name: waves[name] for name in names}
+
+
+@pytest.mark.parametrize("prefix, errors, expected", [("in", (0.12, -0.3, 0.2, 0.0), 0.3), ("out", (0.05, 0.0, -0.02, 0.21), 0.21)])
+def test_one_group_alone(tmp_path, monkeypatch, capsys, prefix, errors, expected):
+    waves, _ = bench_waves(in_errors=errors if prefix == "in" else (0.4, 0, 0, 0), out_errors=errors if prefix == "out" else (0.4, 0, 0, 0))
+    write(tmp_path / "phases.txt", group_columns(waves, prefix))
+    assert run_main(monkeypatch, tmp_path, arguments=[prefix]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["width_error_pct"]) == pytest.approx(expected, abs=1e-4)
+    assert f"{prefix}3_gate_max_v" in printed
+    assert not any(name.startswith("receiver") for name in printed)
+
+
+def test_one_group_needs_its_columns(tmp_path, monkeypatch, capsys):
+    waves, _ = bench_waves()
+    write(tmp_path / "phases.txt", group_columns(waves, "in"))
+    assert run_main(monkeypatch, tmp_path, arguments=["out"]) == 1
+    assert "no column v(xdut.ph2_0)" in capsys.readouterr().err
+    assert run_main(monkeypatch, tmp_path, arguments=["both"]) == 2
+    assert capsys.readouterr().out == ""
