@@ -4,9 +4,9 @@ BENCH ?= converter
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff sim pending lock
+.PHONY: check test layout picture signoff sim pending lock
 
-check: test
+check: test layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -19,7 +19,14 @@ signoff:
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-sim:
+layout:
+	$(PYTHON) layout/gp_input_core.py
+
+# the committed picture of the core, drawn from the GDS that layout writes
+picture: layout
+	$(PYTHON) layout/picture.py build/gds/gp_input_core.gds doc/gp_input_core.png 800
+
+sim: layout
 	signoff sim signoff/gaspath.toml $(BENCH) --corner $(CORNER) --samples 0
 
 pending:
@@ -29,3 +36,11 @@ pending:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
+
+# crossings of process, supply and temperature, outside CI; the table is written even when a crossing misses
+.PHONY: crossings
+crossings:
+	@command="signoff sim crossings/gaspath.toml phases noise --samples 32 -j $(JOBS) --out build/crossings"; \
+	echo "$$command"; status=0; $$command || status=$$?; \
+	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst --command "$$command" || exit 1; \
+	exit $$status

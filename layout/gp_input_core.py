@@ -1,0 +1,1299 @@
+"""Layout of gp_phase_gen and gp_input_core, written to build/gds by klayout.db."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+OUT = Path(__file__).resolve().parent.parent / "build" / "gds"
+
+# database unit 1 nm, so every coordinate below is in um
+DBU = 0.001
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+    "rpm": (86, 20),
+    "poly_res": (66, 13),
+    "li1_label": (67, 5),
+    "met1_label": (68, 5),
+    "met2_label": (69, 5),
+    "met3_label": (70, 5),
+    "met4_label": (71, 5),
+}
+
+UNITS = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+
+
+class LayoutError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]?)", text)
+    if not match or match.group(2).lower() not in UNITS:
+        raise LayoutError(f"not a size in um: {text!r}")
+    return float(match.group(1)) * UNITS[match.group(2).lower()]
+
+
+def devices(filename, subcircuit):
+    """Instance name to model, nodes, w, l and nf of each kit device in one subcircuit of spice/."""
+    path = SPICE / filename
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    found = {}
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subcircuit
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].lower().startswith("x"):
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        nodes = words[1:words.index(model)]
+        sizes = dict(word.split("=", 1) for word in words[words.index(model) + 1:] if "=" in word)
+        device = {"model": model, "nodes": nodes}
+        for key in ("w", "l"):
+            if key not in sizes:
+                raise LayoutError(f"{path}: {words[0]} has no {key}")
+            device[key] = number(sizes[key])
+        device["nf"] = int(sizes.get("nf", "1"))
+        found[words[0]] = device
+    if not found:
+        raise LayoutError(f"{path}: subcircuit {subcircuit} holds no kit device")
+    return found
+
+
+# geometry: kit rules, some with a small margin, from Magic's device generator and the kit's decks
+
+GRID = 0.005
+
+# contacts and their enclosures
+LICON = 0.17          # licon square
+LICON_PITCH = 0.34    # licon.2 spacing 0.17
+MCON = 0.17           # mcon square
+MCON_PITCH = 0.36     # ct.2 spacing 0.19
+VIA1 = 0.15           # via square (met1 to met2)
+VIA2 = 0.20           # via2 square (met2 to met3)
+VIA3 = 0.20           # via3 square (met3 to met4)
+PAD1 = 0.32           # met1 or met2 around a via: 0.085 on every side (via.5a, m2.5)
+PAD2 = 0.37           # met2 or met3 around a via2: 0.085 on every side (via2.5, m3.4)
+PAD3 = 0.40           # met3 or met4 around a via3: 0.1 on every side (via3.5, m4.3)
+
+# a transistor, drawn with its fingers vertical (gate length along x, finger width along y)
+SD_END = 0.31         # outer source/drain: diff over licon 0.06, licon 0.17, licon to gate 0.08
+SD_IN = 0.33          # inner source/drain: 0.08 + 0.17 + 0.08
+SD_CENTRE = 0.145     # outer contact column centre from the diff edge
+STRAP1 = 0.26         # met1 strap over a contact column (mcon 0.045 inside, via1 0.055 inside)
+ENDCAP = 0.13         # poly.8, poly beyond diff at the open end
+GATE_LICON = {"n": 0.19, "p": 0.235}   # poly licon to ndiff (licon.14), to pdiff (licon.9 + psdm.5a)
+IMPLANT = 0.125       # nsdm/psdm around diff and tap
+NWELL_PDIFF = 0.18    # nwell around pdiff and ntap
+NWELL_NDIFF = 0.34    # nwell to ndiff
+LVTN_GATE = 0.18      # lvtn around the gates
+
+# metal wires
+W2 = 0.30             # met2 wire
+W3 = 0.34             # met3 wire (m3.1 0.3; 0.34 holds a via2 with 0.07)
+S3 = 0.30             # met3 spacing
+W4 = 1.00             # met4 power strap
+
+# rails and taps
+TAP_H = 0.41          # tap strip: licon with 0.12 on both sides
+RAIL_H = 0.48         # met1 rail over a tap strip
+TAP_GAP = 0.30        # diff to tap (difftap.3 0.27, and nsdm/psdm must not overlap)
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": ("n", False),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", True),
+    "sky130_fd_pr__pfet_01v8": ("p", False),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    """Draw a rectangle in um on a named layer of LAYERS; return it as a DBox."""
+    layout = cell.layout()
+    index = layout.layer(*LAYERS[layer])
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(index).insert(box)
+    return box
+
+
+def square(cell, layer, x, y, size):
+    return rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, layer, text, x, y):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def centres(length, size, pitch, margin):
+    """Centres of as many cuts of one size at one pitch as fit in length with margin at both ends."""
+    room = length - 2 * margin
+    if room < size - 1e-9:
+        return []
+    count = int((room - size) / pitch + 1e-9) + 1
+    first = math.floor((length - (count - 1) * pitch) / 2 / GRID + 1e-6) * GRID
+    return [snap(first + k * pitch) for k in range(count)]
+
+
+def via1(cell, x, y, met1=True, met2=True):
+    """A via (met1 to met2) with its pads."""
+    square(cell, "via", x, y, VIA1)
+    if met1:
+        square(cell, "met1", x, y, PAD1)
+    if met2:
+        square(cell, "met2", x, y, PAD1)
+
+
+def via2(cell, x, y, met2=True, met3=True):
+    """A via2 (met2 to met3) with its pads."""
+    square(cell, "via2", x, y, VIA2)
+    if met2:
+        square(cell, "met2", x, y, PAD2)
+    if met3:
+        square(cell, "met3", x, y, PAD2)
+
+
+def via3(cell, x, y, met3=True, met4=True):
+    """A via3 (met3 to met4) with its pads."""
+    square(cell, "via3", x, y, VIA3)
+    if met3:
+        square(cell, "met3", x, y, 0.5)   # m3.6: a lone met3 pad needs 0.24 um2
+    if met4:
+        square(cell, "met4", x, y, PAD3)
+
+
+_MOS_CELLS = {}
+
+
+def mos(layout, model, w, l, nf, name=None, gate="top"):
+    """Draw one kit MOSFET as rectangles and return (cell, terminals).
+
+    model: sky130_fd_pr__nfet_01v8, sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__pfet_01v8.
+    w: TOTAL width over all fingers in um (as in the schematic); each finger is w/nf wide,
+       snapped to the 5 nm grid. l: gate length in um. nf: number of fingers.
+    gate: "top" puts the gate contacts above the diffusion, "bottom" below it.
+
+    The diffusion spans x 0..width and y 0..finger in the cell's own um. The fingers are
+    vertical poly stripes; the nf + 1 source/drain columns alternate source, drain, source...
+    (column 0 is a source). Every column gets licons, an li1 strap, mcons and a met1 strap
+    as long as the finger. All gates are joined by a poly bar just past the diffusion with one
+    licon per finger, an li1 bar, one mcon per finger and a met1 bar. Implant (nsdm or psdm),
+    an nwell for a pfet and lvtn for an lvt device are drawn around the device; no taps (the
+    caller draws them, and merges implants and wells of neighbouring devices).
+
+    terminals is a dict of DBoxes in the cell's um:
+      "sd": list of the nf + 1 met1 straps, "source": their even indices, "drain": odd ones,
+      "gate": the met1 gate bar, "diff": the diffusion, "extent": the bounding box of all
+      drawn layers, plus "finger" (finger width), "width" (diff width), "type" ("n" or "p").
+    """
+    if model not in MODELS:
+        raise LayoutError(f"mos: no drawing for {model}")
+    kind, lvt = MODELS[model]
+    nf = int(nf)
+    finger = snap(w / nf)
+    l = snap(l)
+    if finger < 0.42 - 1e-9 or l < 0.15 - 1e-9:
+        raise LayoutError(f"mos: {model} w/nf {finger} or l {l} below the kit's minimum")
+    if abs(finger * nf - w) > 0.01 * w:
+        raise LayoutError(f"mos: {model} w {w} nf {nf} does not fit the 5 nm grid within 1%")
+    width = snap(2 * SD_END + nf * l + (nf - 1) * SD_IN)
+    if name is None:
+        name = f"{model.replace('sky130_fd_pr__', '')}_w{finger:g}_l{l:g}_nf{nf}".replace(".", "p")
+        name += "_" + gate
+    key = (id(layout), name)
+    if key in _MOS_CELLS:
+        return _MOS_CELLS[key]
+    cell = layout.create_cell(name)
+    flip = gate == "bottom"
+    if gate not in ("top", "bottom"):
+        raise LayoutError("mos: gate is top or bottom")
+
+    def r(layer, x0, y0, x1, y1):
+        if flip:
+            y0, y1 = finger - y1, finger - y0
+        return rect(cell, layer, x0, y0, x1, y1)
+
+    r("diff", 0, 0, width, finger)
+    fingers = [snap(SD_END + k * (l + SD_IN)) for k in range(nf)]
+    columns = [snap(SD_CENTRE + k * (l + SD_IN)) for k in range(nf + 1)]
+    gate_y = finger + GATE_LICON[kind] + LICON / 2  # centre of the gate contacts
+    for x in fingers:
+        r("poly", x, -ENDCAP, x + l, gate_y)
+    mids = [snap(x + l / 2) for x in fingers]
+    r("poly", mids[0] - LICON / 2 - 0.08, gate_y - LICON / 2 - 0.08,
+      mids[-1] + LICON / 2 + 0.08, gate_y + LICON / 2 + 0.08)
+    r("npc", mids[0] - LICON / 2 - 0.1, gate_y - LICON / 2 - 0.1,
+      mids[-1] + LICON / 2 + 0.1, gate_y + LICON / 2 + 0.1)
+    r("li1", mids[0] - LICON / 2 - 0.08, gate_y - LICON / 2, mids[-1] + LICON / 2 + 0.08, gate_y + LICON / 2)
+    for x in mids:
+        r("licon", x - LICON / 2, gate_y - LICON / 2, x + LICON / 2, gate_y + LICON / 2)
+        r("mcon", x - MCON / 2, gate_y - MCON / 2, x + MCON / 2, gate_y + MCON / 2)
+    gate_bar = r("met1", mids[0] - MCON / 2 - 0.06, gate_y - 0.115, mids[-1] + MCON / 2 + 0.06, gate_y + 0.175)
+
+    straps = []
+    licons = centres(finger, LICON, LICON_PITCH, 0.08)
+    mcons = centres(finger, MCON, MCON_PITCH, 0.06)
+    if not licons or not mcons:
+        raise LayoutError(f"mos: finger {finger} too short for a contact")
+    for x in columns:
+        for y in licons:
+            r("licon", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
+        for y in mcons:
+            r("mcon", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
+        r("li1", x - LICON / 2, 0, x + LICON / 2, finger)
+        straps.append(r("met1", x - STRAP1 / 2, 0, x + STRAP1 / 2, finger))
+
+    r("nsdm" if kind == "n" else "psdm", -IMPLANT, -IMPLANT, width + IMPLANT, finger + IMPLANT)
+    if kind == "p":
+        r("nwell", -NWELL_PDIFF, -NWELL_PDIFF, width + NWELL_PDIFF, finger + NWELL_PDIFF)
+    if lvt:
+        r("lvtn", fingers[0] - LVTN_GATE, -LVTN_GATE, fingers[-1] + l + LVTN_GATE, finger + LVTN_GATE)
+    layout.update()
+    extent = cell.dbbox()
+    terminals = {
+        "sd": straps, "source": list(range(0, nf + 1, 2)), "drain": list(range(1, nf + 1, 2)),
+        "gate": gate_bar, "diff": db.DBox(0, 0, width, finger), "extent": extent,
+        "finger": finger, "width": width, "type": kind, "columns": columns, "fingers": fingers,
+    }
+    _MOS_CELLS[key] = (cell, terminals)
+    return cell, terminals
+
+
+def tap_strip(cell, kind, x0, x1, y):
+    """A tap strip centred on y from x0 to x1 (nwell tap for kind "n", substrate tap for "p"),
+    with licons, li1, mcons and a met1 rail RAIL_H high; returns the rail."""
+    rect(cell, "tap", x0, y - TAP_H / 2, x1, y + TAP_H / 2)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x0 - IMPLANT, y - TAP_H / 2 - IMPLANT,
+         x1 + IMPLANT, y + TAP_H / 2 + IMPLANT)
+    for x in centres(x1 - x0, LICON, LICON_PITCH, 0.12):
+        square(cell, "licon", x0 + x, y, LICON)
+    rect(cell, "li1", x0, y - LICON / 2, x1, y + LICON / 2)
+    for x in centres(x1 - x0, MCON, MCON_PITCH, 0.1):
+        square(cell, "mcon", x0 + x, y, MCON)
+    return rect(cell, "met1", x0, y - RAIL_H / 2, x1, y + RAIL_H / 2)
+
+
+class Row:
+    """Standard-cell-like strip of slots: nfets at the bottom (gates up), pfets at the top
+    (gates down), a substrate tap under a vss rail below and an nwell tap under a vdd rail
+    above. Slot k holds one nfet and one pfet with their left diff edges aligned; the gates of
+    a slot meet in a met1 connector in the channel between the rows.
+
+    Every size comes from the device dicts of devices(); placement follows the drawn extents.
+    """
+
+    LEFT = 0.6        # rail beyond the first slot
+    GAP = 0.5         # between slots (difftap.3 0.27 plus room for a met2 vertical)
+    MIN_SLOT = 1.05   # connector pad, spacing and a met2 vertical
+
+    def __init__(self, layout, name, slots, channel, right=0.6, connector_side=None):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.slots = []
+        cell = self.cell
+        parts = []
+        for pair in slots:
+            got = []
+            for dev, gate in zip(pair, ("top", "bottom")):
+                c, t = mos(layout, dev["model"], dev["w"], dev["l"], dev["nf"], gate=gate)
+                if t["type"] != ("n" if gate == "top" else "p"):
+                    raise LayoutError(f"{name}: slot {pair} wants an nfet below a pfet")
+                got.append((c, t))
+            parts.append(got)
+        nmax = max(t["finger"] for (c, t), _ in parts)
+        pmax = max(t["finger"] for _, (c, t) in parts)
+        self.vss_y = RAIL_H / 2
+        self.ntop = snap(self.vss_y + TAP_H / 2 + TAP_GAP + nmax)
+        self.pbot = snap(self.ntop + channel)
+        self.vdd_y = snap(self.pbot + pmax + TAP_GAP + TAP_H / 2)
+        self.height = snap(self.vdd_y + RAIL_H / 2)
+        x = self.LEFT
+        for k, ((nc, nt), (pc, pt)) in enumerate(parts):
+            slot_w = snap(max(nt["width"], pt["width"], self.MIN_SLOT))
+            ny = snap(self.ntop - nt["finger"])
+            cell.insert(db.DCellInstArray(nc.cell_index(), db.DTrans(db.DVector(x, ny))))
+            cell.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DVector(x, self.pbot))))
+            slot = {"x": x, "w": slot_w, "n": self._moved(nt, x, ny), "p": self._moved(pt, x, self.pbot)}
+            self.slots.append(slot)
+            x = snap(x + slot_w + self.GAP)
+        self.width = snap(x - self.GAP + right)
+        # rails with their taps, implants and the nwell over the whole strip
+        self.vss = tap_strip(cell, "p", 0, self.width, self.vss_y)
+        self.vdd = tap_strip(cell, "n", 0, self.width, self.vdd_y)
+        first, last = self.slots[0]["x"], self.slots[-1]["x"] + self.slots[-1]["w"]
+        rect(cell, "nsdm", first - IMPLANT, self.ntop - nmax - IMPLANT, last + IMPLANT, self.ntop + IMPLANT)
+        rect(cell, "psdm", first - IMPLANT, self.pbot - IMPLANT, last + IMPLANT, self.pbot + pmax + IMPLANT)
+        rect(cell, "nwell", -NWELL_PDIFF, self.pbot - NWELL_PDIFF, self.width + NWELL_PDIFF,
+             self.vdd_y + TAP_H / 2 + NWELL_PDIFF)
+        if self.pbot - NWELL_PDIFF - self.ntop < NWELL_NDIFF:
+            raise LayoutError(f"{name}: channel too low for the nwell edge")
+        # sources of grounded devices to the rails
+        for slot, pair in zip(self.slots, slots):
+            for side, dev, rail in (("n", pair[0], self.vss), ("p", pair[1], self.vdd)):
+                t = slot[side]
+                source = dev["nodes"][2]
+                body = dev["nodes"][3]
+                if body != ("vss" if side == "n" else "vdd"):
+                    raise LayoutError(f"{name}: body of {dev} is not the rail")
+                if source == body:
+                    for k in t["source"]:
+                        s = t["sd"][k]
+                        if side == "n":
+                            rect(cell, "met1", s.left, rail.top - 0.01, s.right, s.bottom + 0.01)
+                        else:
+                            rect(cell, "met1", s.left, s.top - 0.01, s.right, rail.bottom + 0.01)
+                drain = dev["nodes"][0]
+                if drain == body:
+                    raise LayoutError(f"{name}: drain on the rail is not drawn")
+        # gate connectors
+        self.connectors = []
+        for k, slot in enumerate(self.slots):
+            gn, gp = slot["n"]["gate"], slot["p"]["gate"]
+            side = connector_side[k] if connector_side else "left"
+            if side == "left":
+                x0 = max(gn.left, gp.left)
+            else:
+                x0 = min(gn.right, gp.right) - 0.29
+            c = rect(cell, "met1", x0, gn.bottom, x0 + 0.29, gp.top)
+            self.connectors.append(c)
+
+    @staticmethod
+    def _moved(t, dx, dy):
+        out = dict(t)
+        move = db.DVector(dx, dy)
+        out["sd"] = [b.moved(move) for b in t["sd"]]
+        for key in ("gate", "diff", "extent"):
+            out[key] = t[key].moved(move)
+        out["columns"] = [snap(c + dx) for c in t["columns"]]
+        return out
+
+    def bar(self, side, slot_columns, y, x_to=None):
+        """A met2 bar at y joining met1 straps by via1s: slot_columns is a list of (slot, column)
+        on the side "n" or "p"; x_to stretches the bar to a vertical. Returns the bar."""
+        xs = []
+        for k, col in slot_columns:
+            strap = self.slots[k][side]["sd"][col]
+            if not (strap.bottom + 0.16 <= y <= strap.top - 0.16):
+                raise LayoutError(f"{self.cell.name}: bar at {y} misses a strap of slot {k}")
+            x = (strap.left + strap.right) / 2
+            via1(self.cell, x, y, met1=False, met2=False)
+            xs.append(x)
+        if x_to is not None:
+            xs.append(x_to)
+        return rect(self.cell, "met2", min(xs) - W2 / 2 - 0.01, y - W2 / 2, max(xs) + W2 / 2 + 0.01, y + W2 / 2)
+
+    def bar_heights(self):
+        """Heights of the drain bars of the nfet and the pfet row: 0.4 um into the shortest
+        finger from the channel, or its middle when it is shorter than 0.8 um."""
+        n = min(slot["n"]["finger"] for slot in self.slots)
+        p = min(slot["p"]["finger"] for slot in self.slots)
+        return snap(self.ntop - min(0.4, n / 2)), snap(self.pbot + min(0.4, p / 2))
+
+    def vertical_x(self, k):
+        slot = self.slots[k]
+        return snap(slot["x"] + slot["w"] - W2 / 2)
+
+    def vertical(self, k, y0, y1, x=None):
+        x = self.vertical_x(k) if x is None else x
+        return rect(self.cell, "met2", x - W2 / 2, y0 - W2 / 2, x + W2 / 2, y1 + W2 / 2)
+
+    def land(self, k, y, x_from=None):
+        """A via1 on the gate connector of slot k at y; with x_from, a met2 wire from there."""
+        c = self.connectors[k]
+        x = (c.left + c.right) / 2
+        if not (c.bottom + 0.2 <= y <= c.top - 0.2):
+            raise LayoutError(f"{self.cell.name}: landing at {y} off the connector of slot {k}")
+        via1(self.cell, x, y, met1=False)
+        if x_from is not None:
+            rect(self.cell, "met2", min(x, x_from) - W2 / 2, y - W2 / 2, max(x, x_from) + W2 / 2, y + W2 / 2)
+        return x
+
+    def input(self, k, y):
+        """Gate of slot k reached from the strip's left edge on met3 at y (via1 and via2 stacked)."""
+        x = self.land(k, y)
+        via2(self.cell, x, y, met3=False)
+        square(self.cell, "met2", x, y, PAD2)
+        return rect(self.cell, "met3", 0, y - W3 / 2, x + PAD2 / 2, y + W3 / 2)
+
+
+def check_nodes(devs, expected, where):
+    """The layout's wiring assumes this topology; stop if the schematic's changed."""
+    for name, nodes in expected.items():
+        if name not in devs:
+            raise LayoutError(f"{where}: no device {name} in the schematic")
+        if devs[name]["nodes"] != nodes:
+            raise LayoutError(f"{where}: {name} has nodes {devs[name]['nodes']}, layout expects {nodes}")
+    if set(devs) != set(expected):
+        raise LayoutError(f"{where}: devices {sorted(set(devs) ^ set(expected))} are not drawn")
+
+
+SLICE_CHANNEL = 2.2     # room for the a and b inputs 1.36 um apart in y
+RECEIVER_TRACKS = 4     # met3 input tracks through a receiver's channel
+PIN_INSET = 0.42        # input landing from the edge of the channel
+
+
+def phase_slice(layout, filename="gp_phase_gen.spice"):
+    """gp_phase_slice: nand2 (b stack device at the rail, a next to the output) and three
+    inverters. Inputs a and b are met3 pins at the left edge, ph a met2 pin at the right edge."""
+    devs = devices(filename, "gp_phase_slice")
+    check_nodes(devs, {
+        "xna": ["nx", "a", "mid", "vss"], "xnb": ["mid", "b", "vss", "vss"],
+        "xpa": ["nx", "a", "vdd", "vdd"], "xpb": ["nx", "b", "vdd", "vdd"],
+        "xn1": ["n1", "nx", "vss", "vss"], "xp1": ["n1", "nx", "vdd", "vdd"],
+        "xn2": ["n2", "n1", "vss", "vss"], "xp2": ["n2", "n1", "vdd", "vdd"],
+        "xn3": ["ph", "n2", "vss", "vss"], "xp3": ["ph", "n2", "vdd", "vdd"],
+    }, "gp_phase_slice")
+    slots = [(devs["xnb"], devs["xpb"]), (devs["xna"], devs["xpa"]), (devs["xn1"], devs["xp1"]),
+             (devs["xn2"], devs["xp2"]), (devs["xn3"], devs["xp3"])]
+    row = Row(layout, "gp_phase_slice", slots, SLICE_CHANNEL, right=0.6)
+    cell = row.cell
+    n_hi, p_hi = row.bar_heights()       # drain bars next to the channel
+    n_lo = snap(n_hi - 0.6)              # the stack's middle node, below the nx bar
+    mid_y = snap(row.ntop + SLICE_CHANNEL / 2)
+    nets = {}
+    # the stack: xnb drain and xna source form mid
+    row.bar("n", [(0, c) for c in row.slots[0]["n"]["drain"]] + [(1, c) for c in row.slots[1]["n"]["source"]], n_lo)
+    # nx: xna drain, xpa and xpb drains, up to the first inverter's gate
+    xv = row.vertical_x(1)
+    nets["nx"] = [row.bar("n", [(1, c) for c in row.slots[1]["n"]["drain"]], n_hi, x_to=xv)]
+    nets["nx"].append(row.bar("p", [(0, c) for c in row.slots[0]["p"]["drain"]] +
+                              [(1, c) for c in row.slots[1]["p"]["drain"]], p_hi, x_to=xv))
+    row.vertical(1, n_hi, p_hi)
+    row.land(2, mid_y, x_from=xv)
+    nets["nx"].append(db.DBox(xv, mid_y - W2 / 2, row.connectors[2].left, mid_y + W2 / 2))
+    # inverters
+    for k, net in ((2, "n1"), (3, "n2"), (4, "ph")):
+        xv = row.vertical_x(k)
+        row.bar("n", [(k, c) for c in row.slots[k]["n"]["drain"]], n_hi, x_to=xv)
+        row.bar("p", [(k, c) for c in row.slots[k]["p"]["drain"]], p_hi, x_to=xv)
+        row.vertical(k, n_hi, p_hi)
+        if k < 4:
+            row.land(k + 1, mid_y, x_from=xv)
+            nets[net] = [db.DBox(xv, mid_y - W2 / 2, row.connectors[k + 1].left, mid_y + W2 / 2)]
+        else:
+            nets[net] = [rect(cell, "met2", xv, mid_y - W2 / 2, row.width, mid_y + W2 / 2)]
+    # inputs: a lands in the lower half of the channel, b in the upper half
+    ya = snap(row.ntop + PIN_INSET)
+    yb = snap(row.pbot - PIN_INSET)
+    row.input(1, ya)
+    row.input(0, yb)
+    row.pins = {"a": ya, "b": yb, "ph": mid_y}
+    row.nets = nets
+    return row
+
+
+def clock_receiver(layout, name, tracks, filename="gp_phase_gen.spice"):
+    """gp_clock_receiver: two main inverters and the cross-coupled pair, in the slot order
+    inp inverter, outp-gated pair half, outn-gated pair half, inn inverter. tracks names the
+    channel's met3 tracks (0..3) for inp, inn and the met2 wires of outn and outp."""
+    devs = devices(filename, "gp_clock_receiver")
+    check_nodes(devs, {
+        "xn1": ["outn", "inp", "vss", "vss"], "xp1": ["outn", "inp", "vdd", "vdd"],
+        "xn2": ["outp", "inn", "vss", "vss"], "xp2": ["outp", "inn", "vdd", "vdd"],
+        "xn3": ["outn", "outp", "vss", "vss"], "xp3": ["outn", "outp", "vdd", "vdd"],
+        "xn4": ["outp", "outn", "vss", "vss"], "xp4": ["outp", "outn", "vdd", "vdd"],
+    }, "gp_clock_receiver")
+    slots = [(devs["xn1"], devs["xp1"]), (devs["xn3"], devs["xp3"]), (devs["xn4"], devs["xp4"]),
+             (devs["xn2"], devs["xp2"])]
+    channel = snap(2 * PIN_INSET + (RECEIVER_TRACKS - 1) * (W3 + S3))
+    row = Row(layout, name, slots, channel, right=0.8, connector_side=["left", "right", "left", "left"])
+    cell = row.cell
+    ys = [snap(row.ntop + PIN_INSET + k * (W3 + S3)) for k in range(RECEIVER_TRACKS)]
+    t_inp, t_inn, t_outn, t_outp = (ys[k] for k in tracks)
+    n_hi, p_hi = row.bar_heights()
+    # outn: drains of slots 0 and 1, vertical at slot 0's right, to the gate of slot 2
+    xn = row.vertical_x(0)
+    row.bar("n", [(0, c) for c in row.slots[0]["n"]["drain"]] + [(1, c) for c in row.slots[1]["n"]["drain"]], n_hi, x_to=xn)
+    row.bar("p", [(0, c) for c in row.slots[0]["p"]["drain"]] + [(1, c) for c in row.slots[1]["p"]["drain"]], p_hi, x_to=xn)
+    row.vertical(0, n_hi, p_hi)
+    row.land(2, t_outn, x_from=xn)
+    # outp: drains of slots 2 and 3, vertical at slot 3's right, to the gate of slot 1
+    xp = row.vertical_x(3)
+    row.bar("n", [(2, c) for c in row.slots[2]["n"]["drain"]] + [(3, c) for c in row.slots[3]["n"]["drain"]], n_hi, x_to=xp)
+    row.bar("p", [(2, c) for c in row.slots[2]["p"]["drain"]] + [(3, c) for c in row.slots[3]["p"]["drain"]], p_hi, x_to=xp)
+    row.vertical(3, n_hi, p_hi)
+    row.land(1, t_outp, x_from=xp)
+    row.input(0, t_inp)
+    row.input(3, t_inn)
+    row.pins = {"inp": t_inp, "inn": t_inn}
+    row.outputs = {"outn": (xn, n_hi, p_hi), "outp": (xp, n_hi, p_hi)}
+    return row
+
+
+# gp_phase_gen
+
+SLICE_GAP = 0.4        # between stacked slices (ptap to the nwell below)
+SLICE_ORDER = [0, 1, 3, 2]   # slices from the bottom: every clock's two taps lie two pitches
+#                              or one pitch apart, and each receiver's two outputs split at
+#                              heights symmetric about the column's centre
+TRACK_W = 0.40         # met2 clock track
+TRACK_PITCH = 0.80
+# receiver output to slice inputs: (receiver, its output, slice taking it on a, slice taking it on b)
+CLOCKS = {"i": ("xri", "outp", 0, 1), "q": ("xrq", "outp", 1, 2),
+          "ib": ("xri", "outn", 2, 3), "qb": ("xrq", "outn", 3, 0)}
+PORTS_IN = {("xri", "inp"): "ip", ("xri", "inn"): "in", ("xrq", "inp"): "qp", ("xrq", "inn"): "qn"}
+
+
+def via_stack(cell, x, y, count=3):
+    """met1 to met4 at (x, y): count vias in a row at each level, with their pads."""
+    pitch = 0.5
+    xs = [x + (k - (count - 1) / 2) * pitch for k in range(count)]
+    for xv in xs:
+        square(cell, "via", xv, y, VIA1)
+        square(cell, "via2", xv, y, VIA2)
+        square(cell, "via3", xv, y, VIA3)
+    half = (count - 1) * pitch / 2
+    rect(cell, "met2", x - half - PAD2 / 2, y - PAD2 / 2, x + half + PAD2 / 2, y + PAD2 / 2)
+    rect(cell, "met3", x - half - 0.25, y - 0.25, x + half + 0.25, y + 0.25)
+    rect(cell, "met4", x - half - PAD3 / 2, y - PAD3 / 2, x + half + PAD3 / 2, y + PAD3 / 2)
+
+
+def phase_gen(layout):
+    """The top cell gp_phase_gen.
+
+    Left to right: met4 power straps of the receivers, the receivers xri and xrq side by side
+    (inputs on met3 from the left edge), a lane of four vertical met2 clock tracks, the four
+    slices stacked by translation in SLICE_ORDER, and the slices' met4 power straps; ph0..ph3
+    leave on met2 to the right edge, all of one length. Each clock's track runs between its
+    a and b taps and is fed by its trunk (met3, with a met2 riser from the receiver's output)
+    at the exact middle, so both branches are one length on one layer each. The vdd straps
+    join over the top on met4 and the vss straps under the bottom. The cell records where the
+    phases leave (outputs) and its vss straps on met4 (vss_straps).
+    """
+    top = layout.create_cell("gp_phase_gen")
+    sl = phase_slice(layout)
+    rx = {"xri": clock_receiver(layout, "gp_clock_receiver_i", (0, 1, 2, 3)),
+          "xrq": clock_receiver(layout, "gp_clock_receiver_q", (2, 3, 0, 1))}
+    pitch = snap(round((sl.height + SLICE_GAP) / 0.01) * 0.01)
+    ya, yb = sl.pins["a"], sl.pins["b"]
+    centre = (ya + yb) / 2
+
+    # x plan, left to right
+    x_rvdd, x_rvss = 1.0, 2.4
+    x_rx = 3.2
+    r_w = rx["xri"].width
+    if rx["xrq"].width != r_w or rx["xrq"].height != rx["xri"].height:
+        raise LayoutError("the two receivers differ in size")
+    x_lane = snap(x_rx + 2 * r_w + 1.0)
+    track_x = {net: snap(x_lane + k * TRACK_PITCH) for k, net in enumerate(["qb", "i", "ib", "q"])}
+    x_sl = snap(x_lane + 3 * TRACK_PITCH + 1.2)
+    x_svdd = snap(x_sl + sl.width + 1.0)
+    x_svss = snap(x_svdd + 1.5)
+    x_end = snap(x_svss + 1.0)
+
+    # slices, by translation only
+    pos = {k: p for p, k in enumerate(SLICE_ORDER)}
+    for k in range(4):
+        top.insert(db.DCellInstArray(sl.cell.cell_index(), db.DTrans(db.DVector(x_sl, pos[k] * pitch))))
+    # receivers, centred on the column's clock split heights
+    y_rx = snap(1.5 * pitch + centre - rx["xri"].height / 2)
+    origin = {"xri": (x_rx, y_rx), "xrq": (snap(x_rx + r_w), y_rx)}
+    for name, row in rx.items():
+        top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(*origin[name]))))
+
+    # clock nets: a met2 track per clock, split at the middle of its two taps, met3 stubs
+    lengths = {}
+    for net, (rname, out, sa, sb) in CLOCKS.items():
+        xt = track_x[net]
+        y1 = snap(pos[sa] * pitch + ya)
+        y2 = snap(pos[sb] * pitch + yb)
+        ym = snap((y1 + y2) / 2)
+        if abs(2 * ym - y1 - y2) > 1e-6:
+            raise LayoutError(f"{net}: split point off the grid")
+        rect(top, "met2", xt - TRACK_W / 2, min(y1, y2) - PAD2 / 2, xt + TRACK_W / 2, max(y1, y2) + PAD2 / 2)
+        for y in (y1, y2):
+            via2(top, xt, y, met2=False)
+            rect(top, "met3", xt, y - W3 / 2, x_sl, y + W3 / 2)
+        # trunk: receiver output vertical (met2), stretched to the split height, met3 across
+        row = rx[rname]
+        xv0, yv0, yv1 = row.outputs[out]
+        ox, oy = origin[rname]
+        xv = snap(ox + xv0)
+        lo, hi = oy + yv0, oy + yv1
+        if ym < lo or ym > hi:
+            rect(top, "met2", xv - W2 / 2, min(ym, lo) - PAD2 / 2, xv + W2 / 2, max(ym, hi))
+        via2(top, xv, ym)
+        via2(top, xt, ym, met2=False)
+        rect(top, "met3", xv, ym - W3 / 2, xt, ym + W3 / 2)
+        label(top, "met2_label", net, xt, ym)
+        branch = [abs(ym - y1) + (x_sl - xt), abs(ym - y2) + (x_sl - xt)]
+        if abs(branch[0] - branch[1]) > 1e-6:
+            raise LayoutError(f"{net}: branches {branch} differ")
+        lengths[net] = {"track_met2": abs(y2 - y1), "stubs_met3": 2 * (x_sl - xt), "trunk_met3": xt - xv,
+                        "trunk_met2": max(0, lo - ym, ym - hi)}
+
+    # receiver inputs: met3 from the left edge
+    for (rname, pin), port in PORTS_IN.items():
+        ox, oy = origin[rname]
+        y = oy + rx[rname].pins[pin]
+        rect(top, "met3", 0, y - W3 / 2, ox + 0.01, y + W3 / 2)
+        label(top, "met3_label", port, 0.2, y)
+
+    # phase outputs: met2 from each slice to the right edge, all of one length
+    top.outputs = {}
+    for k in range(4):
+        y = pos[k] * pitch + sl.pins["ph"]
+        rect(top, "met2", x_sl + sl.width - 0.01, y - W2 / 2, x_end, y + W2 / 2)
+        label(top, "met2_label", f"ph{k}", x_end - 0.2, y)
+        top.outputs[f"ph{k}"] = db.DPoint(x_end, y)
+
+    # probed inner nets of slice 0
+    for net, boxes in sl.nets.items():
+        if net == "ph":
+            continue
+        b = boxes[-1].moved(db.DVector(x_sl, pos[0] * pitch))
+        rect(top, "met2", b.left, b.bottom, b.right, b.top)
+        label(top, "met2_label", f"xs0_{net}", b.center().x, b.center().y)
+
+    # power: rails stretched to met4 straps, joined over the top (vdd) and under the bottom (vss)
+    y_top = snap(max(3 * pitch + sl.height, y_rx + rx["xri"].height,
+                     max(pos[CLOCKS[n][2]] * pitch + ya for n in CLOCKS)) + 1.5)
+    y_bot = snap(min(0.0, y_rx) - 1.5)
+    for k in range(4):
+        y0 = pos[k] * pitch
+        for y, xs, kind in ((y0 + sl.vdd_y, x_svdd, "vdd"), (y0 + sl.vss_y, x_svss, "vss")):
+            rect(top, "met1", x_sl + sl.width - 0.01, y - RAIL_H / 2, xs + 1.0, y + RAIL_H / 2)
+            via_stack(top, xs, y)
+    for y, xs in ((y_rx + rx["xri"].vdd_y, x_rvdd), (y_rx + rx["xri"].vss_y, x_rvss)):
+        rect(top, "met1", x_rvdd - 0.7, y - RAIL_H / 2, x_rx + 0.01, y + RAIL_H / 2)
+        via_stack(top, xs, y)
+    low_vdd = min(pos[k] * pitch for k in range(4)) + sl.vdd_y
+    high_vss = max(pos[k] * pitch for k in range(4)) + sl.vss_y
+    rect(top, "met4", x_svdd - W4 / 2, low_vdd - 0.3, x_svdd + W4 / 2, y_top + W4 / 2)
+    rect(top, "met4", x_rvdd - W4 / 2, y_rx + rx["xri"].vdd_y - 0.3, x_rvdd + W4 / 2, y_top + W4 / 2)
+    rect(top, "met4", x_rvdd - W4 / 2, y_top - W4 / 2, x_svdd + W4 / 2, y_top + W4 / 2)
+    top.vss_straps = [
+        rect(top, "met4", x_svss - W4 / 2, y_bot - W4 / 2, x_svss + W4 / 2, high_vss + 0.3),
+        rect(top, "met4", x_rvss - W4 / 2, y_bot - W4 / 2, x_rvss + W4 / 2, y_rx + rx["xri"].vss_y + 0.3),
+        rect(top, "met4", x_rvss - W4 / 2, y_bot - W4 / 2, x_svss + W4 / 2, y_bot + W4 / 2),
+    ]
+    y0 = pos[0] * pitch
+    for y, kind in ((y0 + sl.vdd_y, "vdd"), (y0 + sl.vss_y, "vss")):
+        label(top, "met1_label", kind, x_sl + sl.width + 0.3, y)
+    top.lengths = lengths
+    return top
+
+
+# gp_input_switches
+
+# rows of the common-centroid array from the top; letters are paths in port order
+PATTERN = ("ABCD", "CDAB", "BADC", "DCBA")
+
+# met4 track of each column in a row channel, counted down from the caps above; this
+# order lets every tab drop to its track without meeting another column's wire
+TRACK = {1: 0, 2: 1, 0: 2, 3: 3}
+
+SWITCHES = "gp_input_switches"
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+        self.cell.shapes(self.index[layer]).insert(box)
+        return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.index[layer]).insert(region)
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(string, db.Trans(um(x), um(y))))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Centred array of square cuts filling a box; returns how many."""
+        low_x, low_y, high_x, high_y = um(x0), um(y0), um(x1), um(y1)
+        side, pitch = um(size), um(size + space)
+        if high_x - low_x < side or high_y - low_y < side:
+            raise LayoutError(f"no room for a {layer} cut in ({x0}, {y0}, {x1}, {y1})")
+        columns = (high_x - low_x - side) // pitch + 1
+        rows = (high_y - low_y - side) // pitch + 1
+        start_x = low_x + ((high_x - low_x - (columns - 1) * pitch - side) // 10) * 5
+        start_y = low_y + ((high_y - low_y - (rows - 1) * pitch - side) // 10) * 5
+        shapes = self.cell.shapes(self.index[layer])
+        for column in range(columns):
+            for row in range(rows):
+                x, y = start_x + column * pitch, start_y + row * pitch
+                shapes.insert(db.Box(x, y, x + side, y + side))
+        return columns * rows
+
+
+def cut_line(room, size, space):
+    """Count and centred offset of cuts along one axis of a given length."""
+    pitch = size + space
+    count = int((room - size) / pitch + 1e-9) + 1
+    used = count * pitch - space
+    return count, snap((room - used) / 2)
+
+
+def mim(canvas, x, y, width, length):
+    """cap_mim_m3_1 from (x, y): capm, its via3 array and the met4 plate, which it returns; met3 is drawn apart."""
+    canvas.rect("capm", x, y, x + width, y + length)
+    canvas.cuts("via3", x + 0.285, y + 0.285, x + width - 0.285, y + length - 0.285, 0.2, 0.2)
+    return canvas.rect("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+
+
+# poly beyond the resistor body at each end, holding the 2 um licon slot
+HEAD = 2.08
+
+
+def high_po(canvas, x, y, width, length):
+    """Straight res_high_po along x; (x, y) is the lower left corner of its poly.
+
+    Implant and rpm are left to the caller, who merges them over a group. Returns the met1 of both heads.
+    """
+    total = snap(length + 2 * HEAD)
+    canvas.rect("poly", x, y, x + total, y + width)
+    canvas.rect("poly_res", x + HEAD, y, x + total - HEAD, y + width)
+    canvas.rect("npc", x - 0.095, y - 0.095, x + total + 0.095, y + width + 0.095)
+    heads = []
+    for end, sign in ((x, 1), (x + total, -1)):
+        def span(near, far):
+            return sorted((snap(end + sign * near), snap(end + sign * far)))
+        licon = span(0.08, HEAD)
+        canvas.rect("licon", licon[0], y + 0.08, licon[1], y + width - 0.08)
+        li = span(0, HEAD + 0.08)
+        canvas.rect("li1", li[0], y, li[1], y + width)
+        mcon = span(0.095, 2.065)
+        canvas.cuts("mcon", mcon[0], y + 0.09, mcon[1], y + width - 0.09, 0.17, 0.19)
+        metal = span(0.03, 2.135)
+        heads.append(canvas.rect("met1", metal[0], y + 0.05, metal[1], y + width - 0.05))
+    return {"heads": heads, "poly": (x, y, x + total, y + width)}
+
+
+def tap_ladder(canvas, left, bottom, right, top, rungs, strip=0.34):
+    """Ring of p+ tap around a box with vertical strips at the given x centres; li1 all round, met1 on verticals."""
+    verticals = [left + strip / 2] + list(rungs) + [right - strip / 2]
+    horizontals = [bottom + strip / 2, top - strip / 2]
+    for middle in verticals:
+        canvas.rect("tap", middle - strip / 2, bottom, middle + strip / 2, top)
+        canvas.rect("li1", middle - 0.085, bottom + 0.085, middle + 0.085, top - 0.085)
+    for middle in horizontals:
+        canvas.rect("tap", left, middle - strip / 2, right, middle + strip / 2)
+        canvas.rect("li1", left + 0.085, middle - 0.085, right - 0.085, middle + 0.085)
+    canvas.rect("psdm", left - 0.125, bottom - 0.125, right + 0.125, bottom + strip + 0.125)
+    canvas.rect("psdm", left - 0.125, top - strip - 0.125, right + 0.125, top + 0.125)
+    for middle in verticals:
+        canvas.rect("psdm", middle - strip / 2 - 0.125, bottom, middle + strip / 2 + 0.125, top)
+
+    # licons keep clear of the corners where strips cross
+    clear = strip + 0.17
+    for middle in horizontals:
+        for low, high in zip(verticals, verticals[1:]):
+            canvas.cuts("licon", low + clear, middle - 0.085, high - clear, middle + 0.085, 0.17, 0.17)
+    metals = []
+    for middle in verticals:
+        canvas.cuts("licon", middle - 0.085, bottom + clear, middle + 0.085, top - clear, 0.17, 0.17)
+        count, offset = cut_line(top - bottom - 2 * clear, 0.17, 0.19)
+        low = bottom + clear + offset
+        high = low + count * 0.36 - 0.19
+        canvas.cuts("mcon", middle - 0.085, low, middle + 0.085, high, 0.17, 0.19)
+        metals.append(canvas.rect("met1", middle - 0.145, low - 0.06, middle + 0.145, high + 0.06))
+    return metals
+
+
+def same_size(parts, word):
+    found = {name: part for name, part in parts.items() if word in part["model"]}
+    if not found:
+        raise LayoutError(f"{SWITCHES}: no {word} device in the schematic")
+    sizes = {(part["w"], part["l"], part["nf"]) for part in found.values()}
+    if len(sizes) != 1:
+        raise LayoutError(f"{SWITCHES}: {word} devices differ in size: {sorted(sizes)}")
+    return found
+
+
+def switch_bank(layout):
+    """gp_input_switches: the four switches at the bottom middle, under the array of path
+    capacitors, with the common-mode resistors under its left half. Besides the cell's
+    shapes, it records the gate pins (gates), the middle of the rf bar (rf), the switches'
+    tap ladder (ladder) and the lowest vss shield on met4 (shield), all in the cell's um."""
+    parts = devices("gp_input_switches.spice", SWITCHES)
+    switches = same_size(parts, "nfet_01v8_lvt")
+    units = same_size(parts, "cap_mim_m3_1")
+    resistors = same_size(parts, "res_high_po")
+
+    # nets from the schematic: a switch is drain, gate, source, body
+    switch_list = sorted(switches.values(), key=lambda part: part["nodes"][2])
+    paths = [part["nodes"][2] for part in switch_list]
+    phases = [part["nodes"][1] for part in switch_list]
+    rf = switch_list[0]["nodes"][0]
+    ground = switch_list[0]["nodes"][3]
+    common = next(iter(resistors.values()))["nodes"][1]
+    if len(paths) != len(PATTERN):
+        raise LayoutError(f"{SWITCHES}: the array is drawn for {len(PATTERN)} paths, the schematic has {len(paths)}")
+    for path in paths:
+        count = sum(part["nodes"][0] == path for part in units.values())
+        if count != len(PATTERN):
+            raise LayoutError(f"{SWITCHES}: {path} has {count} capacitor units, the array holds {len(PATTERN)}")
+        if sum(part["nodes"][0] == path for part in resistors.values()) != 1:
+            raise LayoutError(f"{SWITCHES}: {path} needs exactly one common-mode resistor")
+
+    switch = switch_list[0]
+    unit = next(iter(units.values()))
+    resistor = next(iter(resistors.values()))
+
+    cell = layout.create_cell(SWITCHES)
+    canvas = Canvas(layout, cell)
+
+    # switch slot: diffusion, 0.34 um to the ladder, then a shared tap strip
+    device_cell, terminals = mos(layout, switch["model"], switch["w"], switch["l"], switch["nf"], gate="bottom")
+    span = terminals["width"]
+    finger = terminals["finger"]
+    strip = 0.34
+    slot = snap(span + 2 * 0.34 + strip)
+    below = snap(0.35 - terminals["extent"].bottom)
+
+    # the array, from its lower left corner at the origin of x
+    side_x, side_y = unit["w"], unit["l"]
+    column_gap = 1.5
+    channel = 4.6
+    # trunks alternate with vss shields in a slot of the bottom plate; unrelated met3
+    # keeps 1.34 um from any capm (Magic's capm.11), so the slot edge stands 1 um off
+    trunk_width, shield_width, trunk_space = 0.5, 0.3, 0.35
+    trunk_pitch = trunk_width + shield_width + 2 * trunk_space
+    slot_half = snap((3 * trunk_pitch + trunk_width) / 2 + 0.45)
+    middle_gap = snap(2 * (slot_half + 1.0))
+    margin = 0.5
+    column_x = [margin, margin + side_x + column_gap]
+    column_x += [column_x[1] + side_x + middle_gap, column_x[1] + 2 * side_x + middle_gap + column_gap]
+    column_x = [snap(value) for value in column_x]
+    array_width = snap(column_x[3] + side_x + margin)
+    centre = snap(column_x[1] + side_x + middle_gap / 2)
+    row_pitch = snap(side_y + channel)
+
+    # heights of the switch band, from the gate pins at y = 0
+    rf_bar = (1.0, 1.8)
+    ladder_bottom = 2.4
+    diff_y = snap(ladder_bottom + strip + below)
+    ladder_top = snap(diff_y + finger + 0.34 + strip)
+    node_low = snap(ladder_top + 0.4)
+    jog_inner = snap(node_low + 1.2)
+    jog_outer = snap(jog_inner + 1.0)
+    array_y = snap(jog_outer + trunk_width / 2 + 0.8)
+
+    switch_x = [snap(centre + (k - 1.5) * slot) for k in range(4)]
+    trunk_x = [snap(centre + (k - 1.5) * trunk_pitch) for k in range(4)]
+
+    # switches in their tap ladder
+    ladder_left = snap(switch_x[0] - slot / 2 - strip / 2)
+    ladder_right = snap(switch_x[3] + slot / 2 + strip / 2)
+    rungs = [snap(switch_x[k] + slot / 2) for k in range(3)]
+    ladder = tap_ladder(canvas, ladder_left, ladder_bottom, ladder_right, ladder_top, rungs, strip)
+    cell.ladder = db.DBox(ladder_left, ladder_bottom, ladder_right, ladder_top)
+
+    drop_half = 0.4
+    drawn_switches = []
+    cell.gates = {}
+    for k, x in enumerate(switch_x):
+        left = snap(x - span / 2)
+        cell.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(db.Vector(um(left), um(diff_y)))))
+        moved = {}
+        for name in ("source", "drain"):
+            moved[name + "s"] = [terminals["sd"][j].moved(db.DVector(left, diff_y)) for j in terminals[name]]
+        device = {name: [(box.left, box.bottom, box.right, box.top) for box in boxes] for name, boxes in moved.items()}
+        gate_box = terminals["gate"].moved(db.DVector(left, diff_y))
+        device["gate"] = (gate_box.left, gate_box.bottom, gate_box.right, gate_box.top)
+        low = diff_y + 0.06
+        middle = diff_y + finger / 2
+        high = diff_y + finger - 0.06
+        # drains on the lower met2 strap, sources on the upper
+        straps = {}
+        for name, columns, y0, y1 in (("drain", device["drains"], low, middle - 0.2),
+                                      ("source", device["sources"], middle + 0.2, high)):
+            cut_low = max(y0, columns[0][1] + 0.085)
+            cut_high = min(y1, columns[0][3] - 0.085)
+            for column in columns:
+                canvas.cuts("via", column[0] + 0.055, cut_low, column[2] - 0.055, cut_high, 0.15, 0.17)
+            straps[name] = canvas.rect("met2", device["sources"][0][0], cut_low - 0.085,
+                                       device["sources"][-1][2], cut_high + 0.085)
+
+        # drain strap down to the rf bar on met3
+        drain = straps["drain"]
+        canvas.rect("met3", x - drop_half, rf_bar[0], x + drop_half, drain[3])
+        canvas.cuts("via2", x - drop_half + 0.065, drain[1] + 0.085, x + drop_half - 0.065, drain[3] - 0.085, 0.2, 0.2)
+
+        # gate strip straight down to its pin
+        gate = device["gate"]
+        canvas.rect("met1", x - 0.15, 0, x + 0.15, gate[3])
+        canvas.rect("met1", x - 0.2, 0, x + 0.2, 0.6)
+        canvas.text("met1_label", phases[k], x, 0.3)
+        cell.gates[phases[k]] = db.DPoint(x, 0.3)
+
+        drawn_switches.append(straps)
+
+    canvas.rect("met3", switch_x[0] - drop_half, rf_bar[0], switch_x[3] + drop_half, rf_bar[1])
+    canvas.text("met3_label", rf, centre, (rf_bar[0] + rf_bar[1]) / 2)
+    cell.rf = db.DPoint(centre, (rf_bar[0] + rf_bar[1]) / 2)
+
+    # array rows bottom up, each with its channel underneath
+    rows = list(reversed(PATTERN))
+    track_y = {}
+    wires = {k: [] for k in range(4)}
+    for r, letters in enumerate(rows):
+        cap_y = snap(array_y + r * row_pitch + channel)
+        for c, letter in enumerate(letters):
+            path = "ABCD".index(letter)
+            plate = mim(canvas, column_x[c], cap_y, side_x, side_y)
+            middle_x = snap(column_x[c] + side_x / 2)
+            y_track = snap(cap_y + 0.195 - 0.4 - 0.25 - TRACK[c] * 0.9)
+            canvas.rect("met4", middle_x - 0.25, y_track - 0.25, middle_x + 0.25, plate[1] + 0.5)
+            canvas.rect("met4", min(middle_x, trunk_x[path]) - 0.25, y_track - 0.25,
+                        max(middle_x, trunk_x[path]) + 0.25, y_track + 0.25)
+            canvas.rect("via3", trunk_x[path] - 0.1, y_track - 0.1, trunk_x[path] + 0.1, y_track + 0.1)
+            wires[path].append(y_track)
+        track_y[r] = cap_y
+
+        # vss shields on met4: one between side by side units, one under the tracks
+        for c in (0, 2):
+            middle_x = snap((column_x[c] + side_x + column_x[c + 1]) / 2)
+            canvas.rect("met4", middle_x - 0.5, cap_y + 0.195, middle_x + 0.5, cap_y + side_y - 0.195)
+            canvas.cuts("via3", middle_x - 0.335, cap_y + 1, middle_x + 0.335, cap_y + side_y - 1, 0.2, 1.8)
+        # the two wires from one side share the channel over the inner unit, so the
+        # track left empty between them on that side carries vss
+        for track, low, high in ((1, column_x[1] + side_x / 2 - 1, trunk_x["ABCD".index(letters[2])] - 0.65),
+                                 (2, trunk_x["ABCD".index(letters[0])] + 0.65, column_x[2] + side_x / 2 + 1)):
+            y_free = snap(cap_y + 0.195 - 0.4 - 0.25 - track * 0.9)
+            canvas.rect("met4", snap(low), y_free - 0.25, snap(high), y_free + 0.25)
+            if track == 1:
+                canvas.cuts("via3", snap(low) + 0.3, y_free - 0.1, centre - slot_half - 0.5, y_free + 0.1, 0.2, 1.8)
+            else:
+                canvas.cuts("via3", centre + slot_half + 0.5, y_free - 0.1, snap(high) - 0.3, y_free + 0.1, 0.2, 1.8)
+        y_shield = snap(cap_y + 0.195 - 0.4 - 4 * 0.9 - 0.25)
+        shield = canvas.rect("met4", margin, y_shield - 0.25, array_width - margin, y_shield + 0.25)
+        if r == 0:
+            cell.shield = db.DBox(*shield)
+        for low, high in ((margin + 0.5, centre - slot_half - 0.5), (centre + slot_half + 0.5, array_width - margin - 0.5)):
+            canvas.cuts("via3", low, y_shield - 0.1, high, y_shield + 0.1, 0.2, 1.8)
+    trunk_top = max(max(values) for values in wires.values()) + 0.25
+
+    # bottom plate: one met3 sheet, slotted up the middle for the trunks
+    array_top = snap(array_y + 4 * row_pitch + margin)
+    slot_top = snap(track_y[3] + 0.5)
+    sheet = db.Region(db.Box(um(0), um(array_y), um(array_width), um(array_top)))
+    sheet -= db.Region(db.Box(um(centre - slot_half), um(array_y), um(centre + slot_half), um(slot_top)))
+    for k in range(3):
+        middle = snap((trunk_x[k] + trunk_x[k + 1]) / 2)
+        sheet += db.Region(db.Box(um(middle - shield_width / 2), um(array_y), um(middle + shield_width / 2), um(slot_top)))
+    sheet.merge()
+    canvas.region("met3", sheet)
+    canvas.text("met3_label", ground, 1.0, array_y + 0.5)
+
+    # trunks, jogging out to the switch pitch under the array
+    for k in range(4):
+        jog = jog_outer if k in (0, 3) else jog_inner
+        canvas.rect("met3", trunk_x[k] - 0.25, jog - 0.25, trunk_x[k] + 0.25, trunk_top)
+        canvas.rect("met3", min(trunk_x[k], switch_x[k]) - 0.25, jog - 0.25,
+                    max(trunk_x[k], switch_x[k]) + 0.25, jog + 0.25)
+        canvas.rect("met3", switch_x[k] - 0.4, node_low, switch_x[k] + 0.4, jog + 0.25)
+        canvas.cuts("via2", switch_x[k] - 0.335, node_low + 0.065, switch_x[k] + 0.335, node_low + 0.735, 0.2, 0.2)
+        canvas.text("met3_label", paths[k], switch_x[k], node_low + 0.4)
+
+    # common-mode resistors under the array's left half, stacked
+    resistor_pitch = 2.0
+    resistor_left = 1.5
+    resistor_y = [snap(array_y + 1.0 + k * resistor_pitch) for k in range(4)]
+    drawn = []
+    for k in range(4):
+        drawn.append(high_po(canvas, resistor_left, resistor_y[k] - resistor["w"] / 2, resistor["w"], resistor["l"]))
+    first, last = drawn[0]["poly"], drawn[-1]["poly"]
+    canvas.rect("rpm", first[0] - 0.2, first[1] - 0.46, last[2] + 0.2, last[3] + 0.46)
+    for piece in drawn:
+        poly = piece["poly"]
+        canvas.rect("psdm", poly[0] - 0.11, poly[1] - 0.11, poly[2] + 0.11, poly[3] + 0.11)
+
+    # vcm bar on the resistors' left heads, down to the bottom edge
+    common_x = snap(resistor_left - 0.8)
+    canvas.rect("met1", common_x - 0.25, 0, common_x + 0.25, resistor_y[-1] + 0.25)
+    for piece in drawn:
+        head = piece["heads"][0]
+        canvas.rect("met1", common_x, head[1], head[2], head[3])
+    canvas.text("met1_label", common, common_x, 0.3)
+
+    # sources up on met2 to the trunk node and on to each resistor's right head
+    for k, straps in enumerate(drawn_switches):
+        x = switch_x[k]
+        source = straps["source"]
+        y = resistor_y[k]
+        canvas.rect("met2", x - 0.4, source[3] - 0.1, x + 0.4, y + 0.4)
+        canvas.cuts("via", x - 0.345, y - 0.25, x + 0.345, y + 0.25, 0.15, 0.17)
+        head = drawn[k]["heads"][1]
+        canvas.rect("met1", min(x - 0.4, head[0]), y - 0.3, max(x + 0.4, head[2]), y + 0.3)
+
+    # ladder to the bottom plate through met3 straps at both ends
+    for metal in (ladder[0], ladder[-1]):
+        x = (metal[0] + metal[2]) / 2
+        low = snap(diff_y + 0.2)
+        high = snap(diff_y + finger - 0.2)
+        canvas.cuts("via", metal[0] + 0.055, low + 0.085, metal[2] - 0.055, high - 0.085, 0.15, 0.17)
+        canvas.rect("met2", x - 0.3, low, x + 0.3, high)
+        canvas.cuts("via2", x - 0.26, low + 0.085, x + 0.26, high - 0.085, 0.2, 0.2)
+        canvas.rect("met3", x - 0.3, low, x + 0.3, array_y + 0.5)
+
+    return cell
+
+
+# gp_input_core
+
+CORE = "gp_input_core"
+ROW_START = 0.60    # generator edge to the lowest met3 row of the gate wires
+ROW_PITCH = 0.70    # via2 pads on neighbouring rows keep 0.33 apart
+ROW_GAP = 2.00      # folded wires' upper row to the straight wires' row
+GATE_RISE = 1.20    # straight wires' row to the gate pins
+
+
+def subcircuit(filename, name):
+    """Ports and instances of one subcircuit of spice/: (ports, {instance: (nodes, cell)})."""
+    path = SPICE / filename
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    ports, parts, inside = None, {}, False
+    for line in path.read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            if inside:
+                ports = words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            parts[words[0]] = (words[1:-1], words[-1])
+    if ports is None:
+        raise LayoutError(f"{path}: no subcircuit {name}")
+    return ports, parts
+
+
+def placed(parts, cell_name, filename):
+    """The one instance of cell_name among parts, and how its ports are named outside."""
+    found = [(name, nodes) for name, (nodes, cell) in parts.items() if cell == cell_name]
+    if len(found) != 1:
+        raise LayoutError(f"{CORE}: the schematic places {len(found)} {cell_name}, the layout draws one")
+    name, nodes = found[0]
+    ports, _ = subcircuit(filename, cell_name)
+    if len(ports) != len(nodes):
+        raise LayoutError(f"{CORE}: {name} has {len(nodes)} nodes, {cell_name} {len(ports)} ports")
+    return name, dict(zip(ports, nodes))
+
+
+def promote_labels(top, child, trans, instance, nets):
+    """Copy the labels of a placed cell into top. A port takes the name of the net outside;
+    an inner net takes the instance's name as a prefix, as the flat netlist spells it."""
+    layout = top.layout()
+    for name, pair in LAYERS.items():
+        if not name.endswith("_label"):
+            continue
+        index = layout.layer(*pair)
+        for shape in child.shapes(index).each():
+            if shape.is_text():
+                text = shape.dtext
+                where = trans * db.DPoint(text.x, text.y)
+                named = nets.get(text.string, f"{instance}_{text.string}")
+                top.shapes(index).insert(db.DText(named, db.DTrans(where)))
+
+
+def polyline(cell, points, layers):
+    """A wire through points, segment k on layers[k] (met2 or met3), with a via2 where the
+    layer changes; returns its centreline length on each layer and its via2 count."""
+    widths = {"met2": W2, "met3": W3}
+    length = {"met2": 0.0, "met3": 0.0, "via2": 0}
+    for k, layer in enumerate(layers):
+        (x0, y0), (x1, y1) = points[k], points[k + 1]
+        half = widths[layer] / 2
+        rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+        length[layer] += abs(x1 - x0) + abs(y1 - y0)
+        if k and layers[k - 1] != layer:
+            via2(cell, x0, y0)
+            length["via2"] += 1
+    return length
+
+
+def gate_wires(cell, starts, ends, rows):
+    """The phase wires from the generator's outputs (starts, on its top edge) up to the gate
+    pins (ends), all of one length on met2 and one on met3.
+
+    Every wire climbs one row pitch on met3, so met2 takes the same height in all of them.
+    The wires that run farthest sideways go along the top row and climb where they leave
+    met2; the others first run away from their gate on the lowest row, climb, and come back
+    on the row above, the fold making up their shorter run."""
+    low, high, top = rows
+    climb = snap(high - low)
+    reach = max(abs(ends[net].x - starts[net].x) for net in starts)
+    lengths, folds, runs = {}, {}, []
+    for net, start in starts.items():
+        end = ends[net]
+        run = end.x - start.x
+        fold = snap((reach - abs(run)) / 2)
+        if abs(2 * fold + abs(run) - reach) > 1e-6:
+            raise LayoutError(f"{net}: a fold of {(reach - abs(run)) / 2:.4f} um is off the grid")
+        if fold > 0:
+            turn = snap(start.x - math.copysign(fold, run))
+            points = [(start.x, start.y), (start.x, low), (turn, low), (turn, high), (end.x, high), (end.x, end.y)]
+            folds[net] = (min(turn, end.x), max(turn, end.x))
+        else:
+            points = [(start.x, start.y), (start.x, top - climb), (start.x, top), (end.x, top), (end.x, end.y)]
+            runs.append((min(start.x, end.x), max(start.x, end.x)))
+        layers = ["met2"] + ["met3"] * (len(points) - 3) + ["met2"]
+        lengths[net] = polyline(cell, points, layers)
+        via1(cell, end.x, end.y)
+        lengths[net]["via1"] = 1
+
+    # equal wires, and rows that meet no other net's via
+    first = next(iter(lengths.values()))
+    for net, length in lengths.items():
+        if any(abs(length[key] - first[key]) > 1e-6 for key in first):
+            raise LayoutError(f"gate wires differ: {net} {length}, against {first}")
+    keep = PAD2 + S3
+    for net, (left, right) in folds.items():
+        vias = [starts[other].x for other in starts if other != net]
+        vias += [ends[other].x for other in folds if other != net]
+        if any(left - keep < x < right + keep for x in vias):
+            raise LayoutError(f"the fold of {net} runs into another wire")
+    runs.sort()
+    if any(right + keep > left for (_, right), (left, _) in zip(runs, runs[1:])):
+        raise LayoutError("the straight gate wires overlap on the top row")
+    return lengths
+
+
+def input_core(layout):
+    """gp_input_core: gp_phase_gen under gp_input_switches, mirrored about its diagonal so
+    that the phase outputs face the switch gates, with the gate wires in the gap between."""
+    _, parts = subcircuit("gp_input_core.spice", CORE)
+    generator_name, generator_nets = placed(parts, "gp_phase_gen", "gp_phase_gen.spice")
+    switches_name, switches_nets = placed(parts, SWITCHES, "gp_input_switches.spice")
+    generator = phase_gen(layout)
+    switches = switch_bank(layout)
+    layout.update()
+    top = layout.create_cell(CORE)
+
+    # generator turned, phase outputs along its top edge
+    turn = db.DTrans(db.DTrans.M45)
+    generator_box = generator.dbbox().transformed(turn)
+    outputs = {net: turn * point for net, point in generator.outputs.items()}
+    if any(abs(point.y - generator_box.top) > 1e-6 for point in outputs.values()):
+        raise LayoutError("the phase outputs do not end on the generator's edge")
+    gates = switches.gates
+    if set(gates) != set(outputs):
+        raise LayoutError(f"phases {sorted(outputs)} against switch gates {sorted(gates)}")
+
+    # switches centred so the two outermost wires run equally far
+    offsets = [gates[net].x - outputs[net].x for net in outputs]
+    shift = snap(-(max(offsets) + min(offsets)) / 2)
+    low = snap(generator_box.top + ROW_START)
+    high = snap(low + ROW_PITCH)
+    row = snap(high + ROW_GAP)
+    pins_y = {round(point.y, 4) for point in gates.values()}
+    if len(pins_y) != 1:
+        raise LayoutError("the switch gate pins are not in one line")
+    lift = snap(row + GATE_RISE - pins_y.pop())
+    switches_box = switches.dbbox().moved(db.DVector(shift, lift))
+
+    # core origin at the lower left
+    corner = db.DVector(-min(generator_box.left, switches_box.left), -min(generator_box.bottom, switches_box.bottom))
+    generator_trans = db.DTrans(corner) * turn
+    switches_trans = db.DTrans(corner + db.DVector(shift, lift))
+    top.insert(db.DCellInstArray(generator.cell_index(), generator_trans))
+    top.insert(db.DCellInstArray(switches.cell_index(), switches_trans))
+    rows = [snap(y + corner.y) for y in (low, high, row)]
+    starts = {net: generator_trans * point for net, point in generator.outputs.items()}
+    ends = {net: switches_trans * point for net, point in gates.items()}
+    top.lengths = gate_wires(top, starts, ends, rows)
+    top.generator = generator
+    layout.update()
+    extent = top.dbbox()
+
+    # vss: the generator's ring up its left side to the bank's lowest shield
+    straps = [box.transformed(generator_trans) for box in generator.vss_straps]
+    strap = max(straps, key=lambda box: box.top)
+    shield = switches.shield.transformed(switches_trans)
+    if not (shield.left <= strap.left and strap.left + W4 <= shield.right):
+        raise LayoutError("the generator's vss ring is not under the bank's shield")
+    rect(top, "met4", strap.left, strap.bottom, strap.left + W4, shield.top)
+
+    # rf: met4 from the middle of the bar out to the right edge
+    # it turns up past the switches, so that it does not run along the gate wires below
+    rf = switches_trans * switches.rf
+    band = switches.ladder.transformed(switches_trans)
+    x_turn = snap(band.right + 1.0)
+    via3(top, rf.x, rf.y)
+    rect(top, "met4", rf.x - PAD3 / 2, rf.y - PAD3, x_turn + PAD3, rf.y + PAD3)
+    rect(top, "met4", x_turn - PAD3, rf.y - PAD3, x_turn + PAD3, band.top + PAD3)
+    rect(top, "met4", x_turn - PAD3, band.top - PAD3, extent.right, band.top + PAD3)
+    label(top, "met4_label", switches_nets["rf"], extent.right - 0.4, band.top)
+
+    promote_labels(top, generator, generator_trans, generator_name, generator_nets)
+    promote_labels(top, switches, switches_trans, switches_name, switches_nets)
+    return top
+
+
+def write(cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    cell.layout().write(str(path), options)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = DBU
+    core = input_core(layout)
+    for cell in (core.generator, core):
+        path = OUT / f"{cell.name}.gds"
+        write(cell, path)
+        box = cell.dbbox()
+        print(f"{path}: {box.width():.2f} x {box.height():.2f} um")
+    print("clock wires of gp_phase_gen:")
+    for net, parts in core.generator.lengths.items():
+        print(f"  {net}: " + ", ".join(f"{k} {v:.2f}" for k, v in parts.items()))
+    print("gate wires of gp_input_core:")
+    for net, parts in sorted(core.lengths.items()):
+        print(f"  {net}: met2 {parts['met2']:.3f}, met3 {parts['met3']:.3f}, "
+              f"{parts['via2']} via2, {parts['via1']} via1")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
