@@ -37,10 +37,11 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
 
-# crossings of process, supply and temperature, outside CI; the table is written even when a crossing misses
+# crossings of process, supply and temperature, outside CI; without --corner the mismatch
+# samples run at the first corner alone. The table is written even when a crossing misses
 .PHONY: crossings
 crossings:
-	@command="signoff sim crossings/gaspath.toml phases noise --samples 32 -j $(JOBS) --out build/crossings"; \
+	@command="signoff sim crossings/gaspath.toml phases noise --corner ss_hot,ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high --samples 32 -j $(JOBS) --out build/crossings"; \
 	echo "$$command"; status=0; $$command || status=$$?; \
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst --command "$$command" || exit 1; \
 	exit $$status

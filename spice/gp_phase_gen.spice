@@ -14,8 +14,6 @@ xp3 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6
 xn4 outp outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
 
-cwp outp vss 3f
-cwn outn vss 3f
 .ends gp_clock_receiver
 
 * A phase is T/4 wide plus the alternating sum of the rise-minus-fall delays of its five stages,
@@ -25,14 +23,17 @@ cwn outn vss 3f
 * receiver's own imbalance, which is why the receiver counts as a stage of the sum.
 .subckt gp_phase_slice a b ph vdd vss
 * nand2; a starts the pulse and sits next to the output, b ends it
-* 7 um keeps the a device, which times the start, to 4.9 mV threshold sigma
-xna nx a mid vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.01 as=2.03 pd=7.58 ps=15.2
+* 8.75 um, so the nand's rise-to-fall ratio follows the inverters' with temperature; 7 um left
+* ff, 1.9 V, -20 C at -0.31%. The a device, which times the start, has 4.4 mV threshold sigma
+xna nx a mid vss sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 nf=2 ad=1.27 as=2.54 pd=9.33 ps=18.7
 * wider than a, so the stack's fall tracks the inverters' from ss_cold to ff_hot
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
-* minimum, because b is already low whenever a falls
-xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* b-rise against a-fall near the inverters' ratio; this width centres the width error at tt
-xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=16.6 l=0.15 nf=2 ad=2.41 as=4.81 pd=17.2 ps=34.4
+* b is already low whenever a falls; 2 um rather than minimum widens the pulse most at ss, 85 C,
+* where it was narrowest
+xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* b-rise against a-fall near the inverters' ratio; this width centres the width error over the
+* corners and crossings
+xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=18.3 l=0.15 nf=2 ad=2.65 as=5.31 pd=18.9 ps=37.8
 
 * inverters, p 2.2 to 2.5 times n for a rise-to-fall ratio near 1.15 at tt
 * first inverter as wide as the second, so it is a fast stage of the sum
@@ -44,11 +45,9 @@ xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.
 * switch gate (14 to 26 fF over its swing) and 8 fF of wire; larger sizes gain little edge
 * against their own drain load
 xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.91 pd=19.2 ps=28.7
-xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+* p at 35 um brings the last stage's ratio nearer the inverters' (1.02 against 1.15 at tt, 0.95 at 40 um)
+xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
-cwnx nx vss 2f
-cwn1 n1 vss 2f
-cwn2 n2 vss 3f
 .ends gp_phase_slice
 
 .subckt gp_phase_gen ip in qp qn ph0 ph1 ph2 ph3 vdd vss
@@ -60,13 +59,4 @@ xs0 i qb ph0 vdd vss gp_phase_slice
 xs1 q i ph1 vdd vss gp_phase_slice
 xs2 ib q ph2 vdd vss gp_phase_slice
 xs3 qb ib ph3 vdd vss gp_phase_slice
-
-cwip ip vss 5f
-cwin in vss 5f
-cwqp qp vss 5f
-cwqn qn vss 5f
-cwi i vss 4f
-cwib ib vss 4f
-cwq q vss 4f
-cwqb qb vss 4f
 .ends gp_phase_gen
