@@ -553,6 +553,7 @@ def clock_receiver(layout, name, tracks, filename="gp_phase_gen.spice"):
     row.input(3, t_inn)
     row.pins = {"inp": t_inp, "inn": t_inn}
     row.outputs = {"outn": (xn, n_hi, p_hi), "outp": (xp, n_hi, p_hi)}
+    row.exits = {"outn": (xn, t_outn), "outp": (xp, t_outp)}
     return row
 
 
@@ -562,12 +563,24 @@ SLICE_GAP = 0.4        # between stacked slices (ptap to the nwell below)
 SLICE_ORDER = [0, 1, 3, 2]   # slices from the bottom: every clock's two taps lie two pitches
 #                              or one pitch apart, and each receiver's two outputs split at
 #                              heights symmetric about the column's centre
-TRACK_W = 0.40         # met2 clock track
+RECEIVER_GAP = 0.4     # between the stacked receivers, as between slices
+# both receivers sit this much above the column's centre, which keeps the short qb riser's
+# two via2 pads on met3 0.3 um apart
+RECEIVER_LIFT = 0.2
+TRACK_W = 0.40         # met2 clock track and riser
 TRACK_PITCH = 0.80
+EXIT_W = 0.30          # met3 out of a receiver, 0.3 um clear of the other output's via2 pad
 # receiver output to slice inputs: (receiver, its output, slice taking it on a, slice taking it on b)
 CLOCKS = {"i": ("xri", "outp", 0, 1), "q": ("xrq", "outp", 1, 2),
           "ib": ("xri", "outn", 2, 3), "qb": ("xrq", "outn", 3, 0)}
 PORTS_IN = {("xri", "inp"): "ip", ("xri", "inn"): "in", ("xrq", "inp"): "qp", ("xrq", "inn"): "qn"}
+# tracks from the left: q and qb, whose spans overlap, lie farthest apart
+LANE = ["q", "i", "ib", "qb"]
+# riser column of each clock counted from the receivers, and the column a fold returns on
+RISERS = {"q": (0, None), "i": (1, 0), "ib": (2, 3), "qb": (2, None)}
+# the i and ib tracks span one slice pitch, q and qb two; folds in the i and ib risers make
+# up the difference, so that each of these clocks has its partner's met2 and met3
+PARTNERS = {"i": "q", "ib": "qb"}
 
 
 def via_stack(cell, x, y, count=3):
@@ -587,31 +600,31 @@ def via_stack(cell, x, y, count=3):
 def phase_gen(layout):
     """The top cell gp_phase_gen.
 
-    Left to right: met4 power straps of the receivers, the receivers xri and xrq side by side
-    (inputs on met3 from the left edge), a lane of four vertical met2 clock tracks, the four
+    Left to right: met4 power straps of the receivers, the receivers xrq and xri stacked as
+    one cell by translation about the column's centre (inputs on met3 from the left edge, all
+    four alike), a lane of met2 risers, a lane of four vertical met2 clock tracks, the four
     slices stacked by translation in SLICE_ORDER, and the slices' met4 power straps; ph0..ph3
-    leave on met2 to the right edge, all of one length. Each clock's track runs between its
-    a and b taps and is fed by its trunk (met3, with a met2 riser from the receiver's output)
-    at the exact middle, so both branches are one length on one layer each. The vdd straps
-    join over the top on met4 and the vss straps under the bottom. The cell records where the
-    phases leave (outputs) and its vss straps on met4 (vss_straps).
+    leave on met2 to the right edge, all of one length. Each clock leaves its receiver on
+    met3, climbs a riser and is fed by a met3 trunk to the exact middle of its track, so both
+    branches are one length on one layer each. The vdd straps join over the top on met4 and
+    the vss straps under the bottom. The cell records where the phases leave (outputs) and
+    its vss straps on met4 (vss_straps).
     """
     top = layout.create_cell("gp_phase_gen")
     sl = phase_slice(layout)
-    rx = {"xri": clock_receiver(layout, "gp_clock_receiver_i", (0, 1, 2, 3)),
-          "xrq": clock_receiver(layout, "gp_clock_receiver_q", (2, 3, 0, 1))}
+    receiver = clock_receiver(layout, "gp_clock_receiver", (0, 1, 3, 2))
+    rx = {"xri": receiver, "xrq": receiver}
     pitch = snap(round((sl.height + SLICE_GAP) / 0.01) * 0.01)
     ya, yb = sl.pins["a"], sl.pins["b"]
     centre = (ya + yb) / 2
 
     # x plan, left to right
-    x_rvdd, x_rvss = 1.0, 2.4
-    x_rx = 3.2
-    r_w = rx["xri"].width
-    if rx["xrq"].width != r_w or rx["xrq"].height != rx["xri"].height:
-        raise LayoutError("the two receivers differ in size")
-    x_lane = snap(x_rx + 2 * r_w + 1.0)
-    track_x = {net: snap(x_lane + k * TRACK_PITCH) for k, net in enumerate(["qb", "i", "ib", "q"])}
+    x_rvdd, x_rvss = 1.0, 2.6
+    x_rx = 3.4
+    r_w, r_h = receiver.width, receiver.height
+    column_x = [snap(x_rx + r_w + 0.8 + k * TRACK_PITCH) for k in range(4)]
+    x_lane = snap(column_x[-1] + 1.0)
+    track_x = {net: snap(x_lane + k * TRACK_PITCH) for k, net in enumerate(LANE)}
     x_sl = snap(x_lane + 3 * TRACK_PITCH + 1.2)
     x_svdd = snap(x_sl + sl.width + 1.0)
     x_svss = snap(x_svdd + 1.5)
@@ -621,42 +634,85 @@ def phase_gen(layout):
     pos = {k: p for p, k in enumerate(SLICE_ORDER)}
     for k in range(4):
         top.insert(db.DCellInstArray(sl.cell.cell_index(), db.DTrans(db.DVector(x_sl, pos[k] * pitch))))
-    # receivers, centred on the column's clock split heights
-    y_rx = snap(1.5 * pitch + centre - rx["xri"].height / 2)
-    origin = {"xri": (x_rx, y_rx), "xrq": (snap(x_rx + r_w), y_rx)}
-    for name, row in rx.items():
-        top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(*origin[name]))))
 
-    # clock nets: a met2 track per clock, split at the middle of its two taps, met3 stubs
-    lengths = {}
+    # receivers, xrq below the column's centre and xri above it
+    y_low = snap(1.5 * pitch + centre - RECEIVER_GAP / 2 - r_h + RECEIVER_LIFT)
+    origin = {"xrq": (x_rx, y_low), "xri": (x_rx, snap(y_low + r_h + RECEIVER_GAP))}
+    for name in ("xrq", "xri"):
+        top.insert(db.DCellInstArray(receiver.cell.cell_index(), db.DTrans(db.DVector(*origin[name]))))
+
+    # clock plan: exit height, split height and the met2 of each clock before its fold
+    plan = {}
     for net, (rname, out, sa, sb) in CLOCKS.items():
-        xt = track_x[net]
         y1 = snap(pos[sa] * pitch + ya)
         y2 = snap(pos[sb] * pitch + yb)
         ym = snap((y1 + y2) / 2)
         if abs(2 * ym - y1 - y2) > 1e-6:
             raise LayoutError(f"{net}: split point off the grid")
-        rect(top, "met2", xt - TRACK_W / 2, min(y1, y2) - PAD2 / 2, xt + TRACK_W / 2, max(y1, y2) + PAD2 / 2)
+        ox, oy = origin[rname]
+        xv, ty = receiver.exits[out]
+        plan[net] = {"taps": (y1, y2), "split": ym, "out": (snap(ox + xv), snap(oy + ty))}
+        plan[net]["met2"] = abs(ym - plan[net]["out"][1]) + abs(y2 - y1)
+        if 1e-6 < abs(ym - plan[net]["out"][1]) < PAD2 + S3:
+            raise LayoutError(f"{net}: riser too short for its two via2 pads")
+    folds = {}
+    for net, partner in PARTNERS.items():
+        jog = abs(column_x[RISERS[net][1]] - column_x[RISERS[net][0]])
+        rise = snap((plan[partner]["met2"] - plan[net]["met2"] - jog) / 2)
+        if rise < TRACK_W:
+            raise LayoutError(f"{net}: no room for a fold against {partner}")
+        folds[net] = rise
+
+    lengths = {}
+    for net, item in plan.items():
+        (y1, y2), ym, (xo, ye) = item["taps"], item["split"], item["out"]
+        xt = track_x[net]
+        column, back = RISERS[net]
+        xc = column_x[column]
+        half = TRACK_W / 2
+
+        # track, split at the middle of its two taps, met3 stubs to the slices
+        rect(top, "met2", xt - half, min(y1, y2) - PAD2 / 2, xt + half, max(y1, y2) + PAD2 / 2)
         for y in (y1, y2):
             via2(top, xt, y, met2=False)
             rect(top, "met3", xt, y - W3 / 2, x_sl, y + W3 / 2)
-        # trunk: receiver output vertical (met2), stretched to the split height, met3 across
-        row = rx[rname]
-        xv0, yv0, yv1 = row.outputs[out]
-        ox, oy = origin[rname]
-        xv = snap(ox + xv0)
-        lo, hi = oy + yv0, oy + yv1
-        if ym < lo or ym > hi:
-            rect(top, "met2", xv - W2 / 2, min(ym, lo) - PAD2 / 2, xv + W2 / 2, max(ym, hi))
-        via2(top, xv, ym)
+
+        # out of the receiver on met3 to the riser
+        via2(top, xo, ye)
+        via2(top, xc, ye)
+        rect(top, "met3", xo, ye - EXIT_W / 2, xc, ye + EXIT_W / 2)
+
+        # riser, with a fold past the split for the i pair
+        if back is None:
+            rect(top, "met2", xc - half, min(ye, ym) - half, xc + half, max(ye, ym) + half)
+            xf, riser = xc, abs(ym - ye)
+        else:
+            xf = column_x[back]
+            far = snap(ym + math.copysign(folds[net], ym - ye))
+            rect(top, "met2", xc - half, min(ye, far) - half, xc + half, max(ye, far) + half)
+            rect(top, "met2", min(xc, xf) - half, far - half, max(xc, xf) + half, far + half)
+            rect(top, "met2", xf - half, min(ym, far) - half, xf + half, max(ym, far) + half)
+            riser = abs(far - ye) + abs(xf - xc) + abs(far - ym)
+        item["reach"] = (min(ye, ym) if back is None else min(ye, far), max(ye, ym) if back is None else max(ye, far))
+
+        # trunk on met3 to the track's middle
+        via2(top, xf, ym)
         via2(top, xt, ym, met2=False)
-        rect(top, "met3", xv, ym - W3 / 2, xt, ym + W3 / 2)
+        rect(top, "met3", xf, ym - W3 / 2, xt, ym + W3 / 2)
         label(top, "met2_label", net, xt, ym)
         branch = [abs(ym - y1) + (x_sl - xt), abs(ym - y2) + (x_sl - xt)]
         if abs(branch[0] - branch[1]) > 1e-6:
             raise LayoutError(f"{net}: branches {branch} differ")
-        lengths[net] = {"track_met2": abs(y2 - y1), "stubs_met3": 2 * (x_sl - xt), "trunk_met3": xt - xv,
-                        "trunk_met2": max(0, lo - ym, ym - hi)}
+        lengths[net] = {"exit_met3": xc - xo, "riser_met2": riser, "trunk_met3": xt - xf,
+                        "track_met2": abs(y2 - y1), "stubs_met3": 2 * (x_sl - xt)}
+
+    # every clock against its partner, layer by layer
+    for net, partner in PARTNERS.items():
+        for layer in ("met2", "met3"):
+            mine = sum(v for k, v in lengths[net].items() if k.endswith(layer))
+            theirs = sum(v for k, v in lengths[partner].items() if k.endswith(layer))
+            if abs(mine - theirs) > 1e-6:
+                raise LayoutError(f"{net} has {mine:.3f} um of {layer}, {partner} {theirs:.3f}")
 
     # receiver inputs: met3 from the left edge
     for (rname, pin), port in PORTS_IN.items():
@@ -682,25 +738,28 @@ def phase_gen(layout):
         label(top, "met2_label", f"xs0_{net}", b.center().x, b.center().y)
 
     # power: rails stretched to met4 straps, joined over the top (vdd) and under the bottom (vss)
-    y_top = snap(max(3 * pitch + sl.height, y_rx + rx["xri"].height,
-                     max(pos[CLOCKS[n][2]] * pitch + ya for n in CLOCKS)) + 1.5)
-    y_bot = snap(min(0.0, y_rx) - 1.5)
+    y_high = snap(origin["xri"][1] + r_h)
+    y_top = snap(max(3 * pitch + sl.height, y_high, max(pos[CLOCKS[n][2]] * pitch + ya for n in CLOCKS),
+                     max(item["reach"][1] for item in plan.values())) + 1.5)
+    y_bot = snap(min(0.0, y_low, min(item["reach"][0] for item in plan.values())) - 1.5)
     for k in range(4):
         y0 = pos[k] * pitch
         for y, xs, kind in ((y0 + sl.vdd_y, x_svdd, "vdd"), (y0 + sl.vss_y, x_svss, "vss")):
             rect(top, "met1", x_sl + sl.width - 0.01, y - RAIL_H / 2, xs + 1.0, y + RAIL_H / 2)
             via_stack(top, xs, y)
-    for y, xs in ((y_rx + rx["xri"].vdd_y, x_rvdd), (y_rx + rx["xri"].vss_y, x_rvss)):
-        rect(top, "met1", x_rvdd - 0.7, y - RAIL_H / 2, x_rx + 0.01, y + RAIL_H / 2)
-        via_stack(top, xs, y)
+    for _, oy in origin.values():
+        for y, xs in ((oy + receiver.vdd_y, x_rvdd), (oy + receiver.vss_y, x_rvss)):
+            rect(top, "met1", x_rvdd - 0.7, y - RAIL_H / 2, x_rx + 0.01, y + RAIL_H / 2)
+            via_stack(top, xs, y)
     low_vdd = min(pos[k] * pitch for k in range(4)) + sl.vdd_y
     high_vss = max(pos[k] * pitch for k in range(4)) + sl.vss_y
+    # both receiver straps pass over all four inputs, so that each input sees both rails alike
     rect(top, "met4", x_svdd - W4 / 2, low_vdd - 0.3, x_svdd + W4 / 2, y_top + W4 / 2)
-    rect(top, "met4", x_rvdd - W4 / 2, y_rx + rx["xri"].vdd_y - 0.3, x_rvdd + W4 / 2, y_top + W4 / 2)
+    rect(top, "met4", x_rvdd - W4 / 2, y_low, x_rvdd + W4 / 2, y_top + W4 / 2)
     rect(top, "met4", x_rvdd - W4 / 2, y_top - W4 / 2, x_svdd + W4 / 2, y_top + W4 / 2)
     top.vss_straps = [
         rect(top, "met4", x_svss - W4 / 2, y_bot - W4 / 2, x_svss + W4 / 2, high_vss + 0.3),
-        rect(top, "met4", x_rvss - W4 / 2, y_bot - W4 / 2, x_rvss + W4 / 2, y_rx + rx["xri"].vss_y + 0.3),
+        rect(top, "met4", x_rvss - W4 / 2, y_bot - W4 / 2, x_rvss + W4 / 2, y_high),
         rect(top, "met4", x_rvss - W4 / 2, y_bot - W4 / 2, x_svss + W4 / 2, y_bot + W4 / 2),
     ]
     y0 = pos[0] * pitch
