@@ -45,11 +45,11 @@ cload out 0 2p
 .control
 save v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3)
 save v(xdut.ph2_0) v(xdut.ph2_1) v(xdut.ph2_2) v(xdut.ph2_3)
-save v(xdut.xcore.xgen.i) v(xdut.xcore.xgen.ib) v(xdut.xcore.xgen.q) v(xdut.xcore.xgen.qb)
-save v(xdut.xcore.xgen.xs0.nx) v(xdut.xcore.xgen.xs0.n1) v(xdut.xcore.xgen.xs0.n2)
+save v(xdut.xcore.xgen_i) v(xdut.xcore.xgen_ib) v(xdut.xcore.xgen_q) v(xdut.xcore.xgen_qb)
+save v(xdut.xcore.xgen_xs0_nx) v(xdut.xcore.xgen_xs0_n1) v(xdut.xcore.xgen_xs0_n2)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.ph2_0) v(xdut.ph2_1) v(xdut.ph2_2) v(xdut.ph2_3) v(xdut.xcore.xgen.i) v(xdut.xcore.xgen.ib) v(xdut.xcore.xgen.q) v(xdut.xcore.xgen.qb) v(xdut.xcore.xgen.xs0.nx) v(xdut.xcore.xgen.xs0.n1) v(xdut.xcore.xgen.xs0.n2)
+wrdata phases.txt v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.ph2_0) v(xdut.ph2_1) v(xdut.ph2_2) v(xdut.ph2_3) v(xdut.xcore.xgen_i) v(xdut.xcore.xgen_ib) v(xdut.xcore.xgen_q) v(xdut.xcore.xgen_qb) v(xdut.xcore.xgen_xs0_nx) v(xdut.xcore.xgen_xs0_n1) v(xdut.xcore.xgen_xs0_n2)
 .endc
 .end

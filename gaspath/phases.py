@@ -22,12 +22,13 @@ GROUPS = {
 RISE, FALL = 1, -1
 
 
+# inner nets of the drawn core, flattened by extraction (xgen/xs0/nx is xgen_xs0_nx)
 def node(name):
-    return f"v(xdut.xcore.xgen.{name})"
+    return f"v(xdut.xcore.xgen_{name})"
 
 
 def slice_node(name):
-    return node(f"xs0.{name}")
+    return node(f"xs0_{name}")
 
 
 GATE = "v(xdut.xcore.ph0)"
