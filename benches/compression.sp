@@ -1,4 +1,4 @@
-gaspath compression, 1.45 GHz from -26 to -3 dBm available, 450 MHz out
+gaspath compression, 1.45 GHz from -26 to 0 dBm available, 450 MHz out
 .include ../spice/gaspath.spice
 
 .param f1=1.5g f2=0.4g fin=1.45g
@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 
 * the post needs a record for every level listed here
-set levels = ( -26 -16 -12 -10 -9 -8 -7 -6 -5 -4 -3 )
+set levels = ( -26 -16 -12 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 )
 echo $levels > levels.txt
 
 * 10 ns of settling, then 20 ns recorded, so 450 MHz falls on a 50 MHz bin

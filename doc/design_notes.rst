@@ -26,7 +26,45 @@ In the compression bench a ``save`` line placed before the ``alterparam`` and ``
 Compression at ss_cold
 ----------------------
 
-With the 1 mA follower the input 1 dB compression point is -6.09 dBm at ss_cold, short of -6 dBm (-6.19 dBm with the first-cut phase generator). At -6 dBm the follower's current falls to 9 uA at the bottom of the swing while the current source keeps 0.34 V, so the follower slews into the 2 pF load rather than running out of headroom. This is the miss that the design review predicted. The fix is a 2 mA bias with a 20:1 mirror, which is not yet made, so the row stays on the pending list. A trial at ss_cold with only the current source doubled compressed by 0.77 dB at -3 dBm, but left the current source at 0.255 V of drain-source voltage, about its saturation voltage, so the follower must widen with it.
+With the 1 mA follower the input 1 dB compression point was -6.09 dBm at ss_cold, short of -6 dBm (-6.19 dBm with the first-cut phase generator). At -6 dBm the follower's current fell to 9 uA at the bottom of the swing while the current source kept 0.34 V, so the follower slewed into the 2 pF load rather than running out of headroom. The 2 pF load needs C times omega times V, which is 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA for the 0.18 V that the converter's +1 dB of gain gives at -6 dBm, so no sizing at 1 mA can hold the row with margin.
+
+The follower therefore runs above the 1 mA that the specification describes, because the binding compression row stands over the description's bias. The bias was raised to the least value, in whole 6 um mirror fingers, that holds the 1 dB point at -5 dBm or better at both ss_cold and ff_hot, with the follower widened in proportion so that its overdrive stays that of 200 um at 1 mA. The trials below are from ``signoff sim signoff/gaspath.toml compression`` at each corner, on the schematics with the first-cut wire loads removed, and the power is that of the converter bench at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias at tt
+     - Follower, current source
+     - 1 dB point, ss_cold
+     - 1 dB point, ff_hot
+     - Power at tt
+   * - 0.99 mA
+     - 200 um, 21 fingers
+     - -6.10 dBm
+     - -4.60 dBm
+     - 10.99 mW
+   * - 1.51 mA
+     - 300 um, 32 fingers
+     - -3.19 dBm
+     - -1.72 dBm
+     - 11.93 mW
+   * - 1.28 mA
+     - 250 um, 27 fingers
+     - -4.35 dBm
+     - -2.88 dBm
+     - 11.50 mW
+   * - 1.18 mA
+     - 240 um, 25 fingers
+     - -4.88 dBm
+     - -3.48 dBm
+     - 11.33 mW
+   * - 1.14 mA
+     - 230 um, 24 fingers
+     - -5.19 dBm
+     - -3.70 dBm
+     - 11.25 mW
+
+1.18 mA (25 fingers against the reference's 2) was kept. At 1.27 mA and above, the ff_hot point lay above the bench's highest level of -3 dBm, so the post found no 1 dB point and those ff_hot figures came from a copy of the bench swept to +2 dBm. The bench now sweeps to 0 dBm for the same reason. At the crossing ss, 1.7 V, -20 C with the passives low, 1.18 mA gives -5.16 dBm, inside the -6 dBm row but outside the -5 dBm aim.
 
 Phase generator pulse width
 ---------------------------
@@ -50,4 +88,6 @@ The matched phase generators draw about 11.5 mW at tt in the phases bench (7.2 m
 Phases at the crossings
 -----------------------
 
-The phases bench was run once by hand at three crossings, outside CI and before ``make crossings`` exists. It gave -0.257% at ss, 1.7 V and 85 C, 0.046% at ff, 1.7 V and 85 C, and -0.397% at ff, 1.9 V and -20 C. The last is inside 0.5% but outside the 0.2% systematic budget, because the NAND and the last stage shift their ratios differently there. None of the eleven sizes that were varied lowered both ff crossings at once, and with mismatch added the ff, 1.9 V, -20 C case is likely to pass 0.5%. The passives crossings were not run.
+The phases bench was first run by hand at three crossings. It gave -0.257% at ss, 1.7 V and 85 C, 0.046% at ff, 1.7 V and 85 C, and -0.397% at ff, 1.9 V and -20 C, the last outside the 0.2% systematic budget because the NAND and the last stage shift their ratios differently with temperature. Removing the first-cut wire loads from the drawn cells moved these to -0.138%, 0.045% and -0.309%.
+
+Each of 14 sizes of the slice was stepped by 25% at all six corners and crossings. Only the NAND's a device moved the ff, -20 C case much more than the others, so it was widened (7 to 8.75 um) and paired with sizes that move every corner together: the NAND's a-side PMOS (1 to 2 um), which widens the pulse most at ss, 85 C, the b-side PMOS (16.6 to 18.3 um), which centres the error, and the last stage's PMOS (40 to 35 um), whose ratio now matches the inverters'. On the schematics this gave 0.065% at tt, 0.071% at ss_cold, 0.067% at ff_hot and -0.075% to +0.071% at the five crossings, with a worst of 0.354% over 32 mismatch samples (ss, -20 C, passives low). The converter's power at tt rose by 0.04 mW. The crossings table, doc/crossings.rst, is made by ``make crossings`` on the drawn cells.
