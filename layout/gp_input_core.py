@@ -444,12 +444,14 @@ class Row:
             rect(self.cell, "met2", min(x, x_from) - W2 / 2, y - W2 / 2, max(x, x_from) + W2 / 2, y + W2 / 2)
         return x
 
-    def input(self, k, y):
-        """Gate of slot k reached from the strip's left edge on met3 at y (via1 and via2 stacked)."""
+    def input(self, k, y, reach=None):
+        """Gate of slot k reached from the strip's left edge on met3 at y (via1 and via2 stacked);
+        reach carries the met3 on past the gate to that x."""
         x = self.land(k, y)
         via2(self.cell, x, y, met3=False)
         square(self.cell, "met2", x, y, PAD2)
-        return rect(self.cell, "met3", 0, y - W3 / 2, x + PAD2 / 2, y + W3 / 2)
+        end = x if reach is None else max(x, reach)
+        return rect(self.cell, "met3", 0, y - W3 / 2, end + PAD2 / 2, y + W3 / 2)
 
 
 def check_nodes(devs, expected, where):
@@ -549,7 +551,9 @@ def clock_receiver(layout, name, tracks, filename="gp_phase_gen.spice"):
     row.bar("p", [(2, c) for c in row.slots[2]["p"]["drain"]] + [(3, c) for c in row.slots[3]["p"]["drain"]], p_hi, x_to=xp)
     row.vertical(3, n_hi, p_hi)
     row.land(1, t_outp, x_from=xp)
-    row.input(0, t_inp)
+    # inp runs on across the row as far as inn, so that both inputs load their drivers alike
+    reach = (row.connectors[3].left + row.connectors[3].right) / 2
+    row.input(0, t_inp, reach=reach)
     row.input(3, t_inn)
     row.pins = {"inp": t_inp, "inn": t_inn}
     row.outputs = {"outn": (xn, n_hi, p_hi), "outp": (xp, n_hi, p_hi)}
@@ -581,6 +585,9 @@ RISERS = {"q": (0, None), "i": (1, 0), "ib": (2, 3), "qb": (2, None)}
 # the i and ib tracks span one slice pitch, q and qb two; folds in the i and ib risers make
 # up the difference, so that each of these clocks has its partner's met2 and met3
 PARTNERS = {"i": "q", "ib": "qb"}
+# met2 that a fold adds beyond its partner's: q and qb couple to each other more than i and ib
+# do, which leaves ib the lightest clock and ph2 the widest phase; 16 um takes 0.02% off ph2
+FOLD_EXTRA = {"ib": 16.0}
 
 
 def via_stack(cell, x, y, count=3):
@@ -661,7 +668,23 @@ def phase_gen(layout):
         rise = snap((plan[partner]["met2"] - plan[net]["met2"] - jog) / 2)
         if rise < TRACK_W:
             raise LayoutError(f"{net}: no room for a fold against {partner}")
-        folds[net] = rise
+        folds[net] = snap(rise + FOLD_EXTRA.get(net, 0.0) / 2)
+
+    # a trunk that passes between another clock's two stubs lifts onto met4 from the nearest
+    # of those tracks to its own, and its partner lifts as far, which keeps the pair's met3 equal
+    bridges = {net: 0.0 for net in plan}
+    for net, item in plan.items():
+        ym, xt = item["split"], track_x[net]
+        near = [track_x[other] for other in plan if other != net and track_x[other] < xt
+                and any(abs(y - ym) < TRACK_PITCH for y in plan[other]["taps"])]
+        if near:
+            bridges[net] = snap(xt - min(near))
+    for net, partner in PARTNERS.items():
+        bridges[net] = bridges[partner] = max(bridges[net], bridges[partner])
+    for net, span in bridges.items():
+        reach = track_x[net] - column_x[RISERS[net][0] if RISERS[net][1] is None else RISERS[net][1]]
+        if span and span > reach - VIA3 + 1e-6:
+            raise LayoutError(f"{net}: a {span} um bridge does not fit a {reach:.2f} um trunk")
 
     lengths = {}
     for net, item in plan.items():
@@ -698,21 +721,50 @@ def phase_gen(layout):
         # trunk on met3 to the track's middle
         via2(top, xf, ym)
         via2(top, xt, ym, met2=False)
-        rect(top, "met3", xf, ym - W3 / 2, xt, ym + W3 / 2)
+        xb = snap(xt - bridges[net])
+        rect(top, "met3", xf, ym - W3 / 2, xb, ym + W3 / 2)
+        if bridges[net]:
+            for x in (xb, xt):
+                square(top, "via3", x, ym, VIA3)
+                rect(top, "met3", x - 0.36, ym - W3 / 2, x + 0.36, ym + W3 / 2)
+            rect(top, "met4", xb - PAD3 / 2, ym - PAD3 / 2, xt + PAD3 / 2, ym + PAD3 / 2)
         label(top, "met2_label", net, xt, ym)
         branch = [abs(ym - y1) + (x_sl - xt), abs(ym - y2) + (x_sl - xt)]
         if abs(branch[0] - branch[1]) > 1e-6:
             raise LayoutError(f"{net}: branches {branch} differ")
-        lengths[net] = {"exit_met3": xc - xo, "riser_met2": riser, "trunk_met3": xt - xf,
+        lengths[net] = {"exit_met3": xc - xo, "riser_met2": riser, "trunk_met3": xb - xf, "bridge_met4": xt - xb,
                         "track_met2": abs(y2 - y1), "stubs_met3": 2 * (x_sl - xt)}
 
     # every clock against its partner, layer by layer
     for net, partner in PARTNERS.items():
-        for layer in ("met2", "met3"):
+        for layer in ("met2", "met3", "met4"):
             mine = sum(v for k, v in lengths[net].items() if k.endswith(layer))
             theirs = sum(v for k, v in lengths[partner].items() if k.endswith(layer))
-            if abs(mine - theirs) > 1e-6:
+            if abs(mine - theirs - (FOLD_EXTRA.get(net, 0.0) if layer == "met2" else 0.0)) > 1e-6:
                 raise LayoutError(f"{net} has {mine:.3f} um of {layer}, {partner} {theirs:.3f}")
+
+    # vss shield between the outer tracks where both run, tied to the nearest slice vss rail
+    # it stops short of the inner tracks' met2, which leave it no room beside them
+    outer = (LANE[0], LANE[-1])
+    spans = {net: sorted(plan[net]["taps"]) for net in plan}
+    low = max(spans[net][0] for net in outer)
+    high = min(spans[net][1] for net in outer)
+    x_shield = snap((track_x[outer[0]] + track_x[outer[1]]) / 2)
+    keep = W2 / 2 + 0.3
+    for net in LANE[1:-1]:
+        if abs(track_x[net] - x_shield) < TRACK_W / 2 + keep:
+            y0, y1 = spans[net]
+            if y1 < (low + high) / 2:
+                low = max(low, y1 + PAD2 / 2 + keep)
+            else:
+                high = min(high, y0 - PAD2 / 2 - keep)
+    rails = [pos[k] * pitch + sl.vss_y for k in range(4)]
+    rail = min(rails, key=lambda y: abs(y - (low + high) / 2))
+    if not low + PAD1 <= rail <= high - PAD1:
+        raise LayoutError("no slice vss rail reaches the shield between the outer tracks")
+    rect(top, "met2", x_shield - W2 / 2, low, x_shield + W2 / 2, high)
+    rect(top, "met1", x_shield - PAD1 / 2, rail - RAIL_H / 2, x_sl + 0.01, rail + RAIL_H / 2)
+    via1(top, x_shield, rail)
 
     # receiver inputs: met3 from the left edge
     for (rname, pin), port in PORTS_IN.items():
