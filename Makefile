@@ -19,8 +19,16 @@ signoff:
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
+# Magic's extraction gives every finger its own device, which makes each bench several times
+# slower; the netlists that the benches simulate have the parallel fingers merged
+DRAWN := gp_phase_gen gp_input_core
+
 layout:
 	$(PYTHON) layout/gp_input_core.py
+	@for cell in $(DRAWN); do \
+		signoff extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) -m gaspath.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # the committed picture of the core, drawn from the GDS that layout writes
 picture: layout

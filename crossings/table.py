@@ -22,9 +22,30 @@ class TableError(Exception):
     pass
 
 
-def corners():
+def load():
     with CONFIG.open("rb") as handle:
-        return tomllib.load(handle)["corner"]
+        return tomllib.load(handle)
+
+
+def corners():
+    return load()["corner"]
+
+
+def sources():
+    """Where the figures come from: the drawn cells' extraction and the others' schematics."""
+    config = load()
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    plain = [name for name in config["library"]["cells"] if name not in drawn]
+    if not drawn:
+        return "the schematics"
+    words = f"the extracted layouts of {listed(drawn)}"
+    if plain:
+        words += f", with {listed(plain)} from {'its schematic' if len(plain) == 1 else 'their schematics'}"
+    return words
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def describe(corner):
@@ -140,8 +161,8 @@ def render(folder, command):
         "The specification allows every combination of process, supply (1.7 V to 1.9 V) and temperature "
         "(-20 C to 85 C), and the resistor and capacitor corners move independently of the transistors. "
         "The sign-off corners cover only tt, ss_cold and ff_hot, so the phases and noise testbenches are also "
-        "run at the five crossings below, outside CI. The phases testbench runs once without mismatch and with "
-        "32 mismatch samples at each crossing, and the noise testbench runs once.",
+        "run at the five crossings below, outside CI. Both testbenches run once without mismatch and with "
+        "32 mismatch samples at each crossing, and the noise figure in the table is from the run without mismatch.",
         "",
         f"A crossing is met when the systematic half-height error of every phase is within {SYSTEMATIC_BUDGET}% "
         f"of the period, every mismatch sample is within {MISMATCH_LIMIT}%, and the noise figure is at most "
@@ -150,7 +171,7 @@ def render(folder, command):
         "",
         *list_table(header, rows),
         "",
-        f"Figures from the schematics, run on {when} with::",
+        f"Figures from {sources()}, run on {when} with::",
         "",
         f"    {command}",
         "",

@@ -26,13 +26,13 @@ xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6
 * 8.75 um, so the nand's rise-to-fall ratio follows the inverters' with temperature; 7 um left
 * ff, 1.9 V, -20 C at -0.31%. The a device, which times the start, has 4.4 mV threshold sigma
 xna nx a mid vss sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 nf=2 ad=1.27 as=2.54 pd=9.33 ps=18.7
-* wider than a, so the stack's fall tracks the inverters' from ss_cold to ff_hot
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
+* wider than a; its quicker fall raises the nand's imbalance against the drawn receiver and gate wiring
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 * b is already low whenever a falls; 2 um rather than minimum widens the pulse most at ss, 85 C,
 * where it was narrowest
 xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* b-rise against a-fall near the inverters' ratio; this width centres the width error over the
-* corners and crossings
+* b-rise against a-fall near the inverters' ratio, so the end of the pulse tracks the inverters
+* over the corners and crossings
 xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=18.3 l=0.15 nf=2 ad=2.65 as=5.31 pd=18.9 ps=37.8
 
 * inverters, p 2.2 to 2.5 times n for a rise-to-fall ratio near 1.15 at tt
@@ -42,7 +42,7 @@ xp1 n1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.78 pd=23
 * fanout of two into the last stage, the slow stage that balances the receiver
 xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
 xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
-* switch gate (14 to 26 fF over its swing) and 8 fF of wire; larger sizes gain little edge
+* switch gate (14 to 26 fF over its swing) and about 16 fF of drawn wiring; larger sizes gain little edge
 * against their own drain load
 xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.91 pd=19.2 ps=28.7
 * p at 35 um brings the last stage's ratio nearer the inverters' (1.02 against 1.15 at tt, 0.95 at 40 um)
