@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the converter is kept here with its cause and fix, in the order it was met. Figures come from ``signoff sim signoff/gaspath.toml BENCH --corner CORNER`` runs on the schematics.
+Each failure met while building the converter is kept here with its cause and fix, in the order it was met. Figures come from ``signoff sim CONFIGURATION BENCH --corner CORNER`` runs, and each note says whether they were taken on the schematics or with gp_input_core and gp_phase_gen extracted from their layout.
 
 Mismatch spurs of the first-cut phase generator
 -----------------------------------------------
@@ -66,6 +66,8 @@ The follower therefore runs above the 1 mA that the specification describes, bec
 
 1.18 mA (25 fingers against the reference's 2) was kept. At 1.27 mA and above, the ff_hot point lay above the bench's highest level of -3 dBm, so the post found no 1 dB point and those ff_hot figures came from a copy of the bench swept to +2 dBm. The bench now sweeps to 0 dBm for the same reason. At the crossing ss, 1.7 V, -20 C with the passives low, 1.18 mA gives -5.16 dBm, inside the -6 dBm row but outside the -5 dBm aim.
 
+With the core and generators extracted, the CI run of the commit that draws the core gives -4.76 dBm at ss_cold and -3.40 dBm at ff_hot. The plan expected about -3 dBm from a 1.5 mA follower. The lower figure follows from setting the least bias that holds -5 dBm, which also keeps 0.4 mW that the power budget no longer has.
+
 Phase generator pulse width
 ---------------------------
 
@@ -80,6 +82,8 @@ Gate edge at ss_cold
 
 The last stage switches the switch gate in 26.2 ps (rise) and 19.6 ps (fall) at ss_cold, against the 20 ps that the plan allows. The last stage's own drain and overlap capacitance grows with its size, so larger sizes gain little. A 24/60 um last stage gave 22.2 and 16.7 ps for 13.1 mW in the phases bench, against 11.5 mW now. Because the width rows are met with margin, the smaller stage was kept to save power.
 
+On the drawn cells the phases bench gives 32.1 ps (rise) and 22.1 ps (fall) at ss_cold and 27.6 and 20.0 ps at tt, because the extracted wiring adds about 16 fF to each phase net. The width rows are still met, so the stage was not enlarged, which would cost power that the budget no longer has.
+
 Phase generator power
 ---------------------
 
@@ -91,3 +95,76 @@ Phases at the crossings
 The phases bench was first run by hand at three crossings. It gave -0.257% at ss, 1.7 V and 85 C, 0.046% at ff, 1.7 V and 85 C, and -0.397% at ff, 1.9 V and -20 C, the last outside the 0.2% systematic budget because the NAND and the last stage shift their ratios differently with temperature. Removing the first-cut wire loads from the drawn cells moved these to -0.138%, 0.045% and -0.309%.
 
 Each of 14 sizes of the slice was stepped by 25% at all six corners and crossings. Only the NAND's a device moved the ff, -20 C case much more than the others, so it was widened (7 to 8.75 um) and paired with sizes that move every corner together: the NAND's a-side PMOS (1 to 2 um), which widens the pulse most at ss, 85 C, the b-side PMOS (16.6 to 18.3 um), which centres the error, and the last stage's PMOS (40 to 35 um), whose ratio now matches the inverters'. On the schematics this gave 0.065% at tt, 0.071% at ss_cold, 0.067% at ff_hot and -0.075% to +0.071% at the five crossings, with a worst of 0.354% over 32 mismatch samples (ss, -20 C, passives low). The converter's power at tt rose by 0.04 mW. The crossings table, doc/crossings.rst, is made by ``make crossings`` on the drawn cells.
+
+I and Q skew in the drawn generator
+-----------------------------------
+
+The first drawn core gave width errors of -0.085%, -0.259%, -0.073% and -0.280% for ph0 to ph3 at tt in the core bench, where the schematic had the four phases within 0.001% of each other. Phases 1 and 3 start on a Q edge and end on an I edge, so the 0.19% split between the odd and even phases meant that the Q receiver's edges arrived about 0.6 ps after the I receiver's. The extraction showed why. The qp and qn inputs ran over the I receiver and carried 6.3 and 6.7 fF against 3.8 and 5.3 fF on ip and in, and the two Q outputs coupled to each other by 1.84 fF against 0.83 fF between i and ib. Coupling between two nets that swing in opposite directions counts about twice, and each fF on a receiver output moves its edges by about 0.25 ps.
+
+Both receivers are now one cell placed by translation, stacked about the centre of the slice column, with all four inputs on met3 straight from the cell's left edge. The far Q trunk crosses the other clocks' stubs on a met4 bridge, its partner has a bridge of the same length, and a vss met2 shield runs between the q and qb tracks where both run. A 16 um fold of extra met2 on ib, the lightest clock after these changes, evens ph0 against ph2. The split fell to 0.133% at tt, 0.167% at ss_cold and 0.113% at ff_hot. The rest comes from q's stubs crossing the qb track, which the present lane order cannot avoid.
+
+Noise bench without the output generator
+----------------------------------------
+
+With the core extracted, the noise bench stopped with "xdut.xgen2: no subcircuit or kit device named gp_phase_gen". The schematic core had carried gp_phase_gen into the bench's netlist for the output group too, but the flat extracted core does not, and the bench did not list gp_phase_gen among its cells. The netlist reader stopped the run before ngspice did. The bench now lists gp_phase_gen.
+
+Narrow phases on the drawn cells
+--------------------------------
+
+The slice was centred on schematics without wire loads. Extraction put about 24 fF on each receiver output and about 16 fF on each phase net, mostly on the fast stages of the alternating sum (the receiver and the last inverter), so all four input phases of the extracted core came out narrow: the mean of the four was -0.176% at tt, -0.401% at ss_cold and -0.073% at ff_hot, and the worst phase at ss_cold was -0.503%, past the 0.5% row. Three attempts were run on the drawn cells at the three corners and the five crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 85 C
+     - ff, 1.7 V, 85 C
+     - ff, -20 C
+   * - Sizes before
+     - -0.176
+     - -0.401
+     - -0.073
+     - -0.447
+     - -0.181
+     - -0.178
+   * - Second inverter at 7.5 and 16.8 um
+     - -0.067
+     - -0.080
+     - +0.044
+     - -0.382
+     - -0.005
+     - -0.488
+   * - NAND b device at 10.2 um
+     - +0.116
+     - -0.028
+     - +0.053
+     - -0.017
+     - -0.024
+     - +0.004
+   * - NAND b device at 10 um (kept)
+     - +0.073
+     - -0.087
+     - -0.004
+     - -0.079
+     - -0.093
+     - -0.035
+
+The figures are the mean width error of the four input phases in percent of the period, from the core bench and the crossings configuration. A smaller second inverter centred the sign-off corners but slowed the edge into the last stage and pushed ff, -20 C to -0.488%. This shows that ss_cold and ff_hot alone cannot judge a change to the slice. The NAND's b device was the only size that moved all six conditions the same way. At 10 um its quicker fall raises the NAND's imbalance by about 1 ps at tt, which offsets what the wiring adds to the receiver and the last stage, and leaves the NAND's mean delay at 33.5 ps. The NAND's rise-to-fall ratio is now about 1.19 at tt against 1.13 to 1.15 for the inverters. The change costs 0.07 mW.
+
+Power above the budget
+----------------------
+
+The plan allowed 13 mW at tt with the extracted core and the raised follower bias. The converter bench gives 13.39 mW (13.32 mW before the NAND change), within the 14 mW row but above that budget. The drawn wiring adds about 2 mW to the schematic's 11.3 mW, mostly the 24 fF on each of the four 1.5 GHz receiver outputs, the 16 fF on each phase net and the extracted generator of the output group. No follower bias meets both the budget and the compression row: 1 mA would bring the power to about 13.1 mW and leaves the 1 dB point at -6.09 dBm at ss_cold. The bias stays at 1.18 mA, because the binding compression row stands over a budget. A lower-power generator would need smaller receivers and NAND devices, and so a new mismatch budget, which was not attempted.
+
+Bench time on the extraction
+----------------------------
+
+Magic extracts every transistor finger as its own device, which took the converter bench at tt from 52 s of CPU time on the schematics to 360 s, and the compression bench from 73 s to 559 s. A whole CI run would then have needed about 160 CPU minutes, near 85 minutes of wall time on a 2-core machine. The device evaluation was most of it, with 2,421 time points in 10 ns either way. The benches now simulate Magic's extraction with the parallel fingers merged into one device each (``python3 -m gaspath.fingers``, run by ``make layout``), with w, nf and the junction areas and perimeters summed and every capacitor kept. signoff checks that this netlist matches the schematic. The core bench moved by at most 0.012% of the period between the two netlists at tt, ss_cold and ff_hot, and a 10 ns converter run went from 19.5 s to 5.7 s. The crossings table in doc/crossings.rst was made just before this change, on the unmerged extraction of the same layout and sizes.
+
+Switch gate above the supply
+----------------------------
+
+The phases bench prints each switch gate's highest and lowest voltage. In the CI run of the commit that draws the core, the gates reach 1.94 V at tt, 1.86 V at ss_cold and 2.03 V at ff_hot, and fall to -0.13 V at worst (ss_cold). The overshoot lasts a few picoseconds before each falling edge and comes from the last stage's input coupling through its own gate-drain overlap. At ff_hot it is 0.13 V above the 1.9 V supply and 0.23 V above the kit's 1.8 V device rating. No row covers device stress, so this is recorded and not mended. A series resistor or a slower last stage would lower it at the cost of gate edge time, which the width rows at ss_cold already spend.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once, before any design work, by reading and arithmetic alone. Eight faults were found and fixed in the plan before the first circuit was written. The table gives each failing case, its severity, the fix and the run or test that now covers it.
+The plan was reviewed before any design work, by reading and arithmetic alone. Eight faults were found and fixed in the plan before the first circuit was written. The table gives each failing case, its severity, the fix and the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,12 @@ The plan was reviewed once, before any design work, by reading and arithmetic al
    * - R3
      - Tuning only the NAND to zero imbalance leaves a whole inverter's rise-minus-fall in the pulse width, about 4% of the period, and the corner, threshold and gate-load terms add 1.3% at ss_cold.
      - Blocks halfheight
-     - Every stage of a slice has the same rise-to-fall imbalance ratio, with an even number of stages at equal delay. Differential receivers with cross-coupled inverters switch at the clock pair's crossing. The last stage drives the switch gate in 20 ps or less at ss_cold.
-     - The phases bench at tt, ss_cold and ff_hot, which prints each stage's rise-minus-fall and all eight widths; the planted fault slice_mis_sized. The crossings are not run yet.
+     - Every stage from the receiver to the switch gate has the same rise-to-fall ratio. The receiver counts as a stage, because its cross-coupled pair does not null its own imbalance, so the slice has five stages. The slow stages (the NAND and the second inverter) are sized so that their delays add up to those of the fast ones (the receiver, the first and the last inverter), which keeps the alternating sum of the imbalances near zero as the N to P strength moves. Differential receivers with cross-coupled inverters switch at the clock pair's crossing. The last stage was planned to drive the switch gate in 20 ps at ss_cold and does it in about 26 ps, which the width rows tolerate.
+     - The phases bench at tt, ss_cold and ff_hot on the drawn cells, which prints each stage's rise-minus-fall and all eight widths; ``make crossings`` and doc/crossings.rst; the planted fault slice_mis_sized
    * - R4
      - At -6 dBm the 2 pF load needs 1.06 mA peak at 450 MHz, more than the 1 mA follower can give, and vcm = 0.30 V left too little headroom at ss_cold.
      - Blocks compression
-     - vcm is 0.20 V. The follower is first built at 1 mA, and the compression bench prints its least current and the current source's least drain-source voltage. A miss moves the bias to 2 mA.
+     - vcm is 0.20 V. The follower was first built at 1 mA, and the compression bench prints its least current and the current source's least drain-source voltage. It missed at -6.09 dBm, so the bias was raised to 1.18 mA, the least that holds -5 dBm at ss_cold and ff_hot (R9).
      - The compression bench at ss_cold and ff_hot
    * - R5
      - An unfiltered 10:1 mirror multiplies its reference's noise by the mirror ratio and costs about 4 dB of noise figure.
@@ -52,3 +52,63 @@ The plan was reviewed once, before any design work, by reading and arithmetic al
      - Costs margin
      - Faults aim at the phases bench and the single-sample halfheight row, and the whole CI is timed with -j 2 and -j 8.
      - The timings in README.md
+
+Review of the first landing
+---------------------------
+
+The first converter was reviewed again once it worked on its schematics: its netlists and converter waveforms were read and the whole CI was rerun in a fresh clone. The plan was then revised for the follower bias, the crossings, the layout, the model bench and the faults, and the revision was read against the specification and the landed circuits. Each finding below was fixed in the plan, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The phases bench gave -0.40% at ff, 1.9 V, -20 C and -0.257% at ss, 1.7 V, 85 C, where four mismatch samples already reached 0.454%, so 32 samples would likely pass 0.5%.
+     - Likely blocks halfheight at the crossings
+     - The temperature drift of the NAND's and the last stage's ratios is mended until the systematic error is within 0.2% at every crossing, and the phases bench runs 32 samples at each crossing.
+     - ``make crossings`` and its table, doc/crossings.rst
+   * - F2
+     - The switch gate rises to 1.93 V at tt for a moment before each falling edge, the last stage's input coupling through its own gate-drain overlap, and near 2.05 V at ff_hot.
+     - Costs margin on device rating
+     - The phases bench prints each gate's highest and lowest voltage, and the design notes compare them with the kit's 1.8 V rating. No row is added.
+     - The phases bench at ff_hot (figures gate_max_v and gate_min_v); tests/test_phases.py
+   * - F3
+     - The R3 row above described an even number of stages at equal delay, which is not the rule that was built.
+     - Misleads the reader
+     - The R3 row describes the five-stage rule with balanced slow and fast stages.
+     - This table
+   * - F4
+     - The noise deck lived in a Python string, where a reader of benches/ would not find it.
+     - Misleads the reader
+     - The deck is benches/noise.sp, and the command fills in the header and netlist paths.
+     - The noise bench; tests/test_noise.py
+   * - R9
+     - A 2 mA follower and mirror draw 3.78 mW, which leaves 0.7 mW under the 14 mW row for all the drawn clock wiring.
+     - May block power
+     - The bias is tried first at 1.5 mA and set only once power is measured on the extracted core, within 13 mW.
+     - The compression bench at ss_cold and ff_hot; the power row on the extracted core
+   * - R10
+     - Once the generator is drawn, the slice fault patches only the schematic, so LVS compares the patched schematic with an unpatched GDS and fails, which is a crash and no catch.
+     - Blocks the fault check
+     - The layout script reads every device's w, l and nf from spice/, and the fault rebuilds the layout. The nets that the phases bench reads are labelled in the drawn top cells.
+     - The fault slice_mis_sized, caught by halfheight on the extracted cells
+   * - R11
+     - After extraction the noise bench grouped devices by schematic names, so the flat, renumbered input switches and resistors would print 0% while their share moved into other_pct.
+     - Hides a miss
+     - Devices are grouped by the nets on their terminals, read from the netlist, and a group that matches no device or no noise contribution fails the run.
+     - tests/test_noise.py and tests/test_netlist.py on tests/cases/renumbered_cells.spice
+   * - R12
+     - Capacitance-only extraction cannot see route resistance, so a wrap-around branch of a few fF or a long li1 branch would not be caught.
+     - Hides a miss
+     - Clock and gate nets run on metal1 and above, with li1 and poly only as device stubs, and the layout fault adds enough capacitance to one receiver branch to move its phases past 0.5%.
+     - The fault long_receiver_branch, caught by core_halfheight
+   * - R13
+     - An output switch at half size delays the readout steps by about 11 ps at ss_cold, which moves the spurs only to about -46 dBc.
+     - Blocks the fault check
+     - The circuit fault drops a digit (1.8 um for 18 um), and the model is given each output path's readout settling.
+     - Not yet covered. The fault and the model are listed in signoff/pending.

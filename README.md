@@ -22,11 +22,11 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 
 | Block | File | Contents |
 |---|---|---|
-| gp_input_switches | spice/gp_input_switches.spice | four 18 um nfet_01v8_lvt switches (39 ohm), four 3.5 pF cap_mim_m3_1, four 40 kohm res_high_po to vcm |
-| gp_phase_gen | spice/gp_phase_gen.spice | two differential clock receivers and four identical NAND2 slices with tapered buffers |
-| gp_input_core | spice/gp_input_core.spice | gp_phase_gen and gp_input_switches, phase nets ph0..ph3 |
+| gp_input_switches | spice/gp_input_switches.spice | four 18 um nfet_01v8_lvt switches (39 ohm), four 3.5 pF path capacitors of four 0.875 pF cap_mim_m3_1 units each, four 40 kohm res_high_po to vcm |
+| gp_phase_gen | spice/gp_phase_gen.spice | two differential clock receivers and four identical NAND2 slices with tapered buffers, drawn by layout/gp_input_core.py |
+| gp_input_core | spice/gp_input_core.spice | gp_phase_gen and gp_input_switches, phase nets ph0..ph3, drawn by layout/gp_input_core.py |
 | gp_output_switches | spice/gp_output_switches.spice | four switches of the input size and one res_high_po from readout to vcm |
-| gp_output_buffer | spice/gp_output_buffer.spice | pfet_01v8 follower at 1 mA, 10:1 mirror with a filtered gate |
+| gp_output_buffer | spice/gp_output_buffer.spice | pfet_01v8 follower at 1.18 mA, 25:2 mirror with a filtered gate |
 | gaspath | spice/gaspath.spice | the top, included by the testbenches |
 
 | Port | Direction | Description |
@@ -39,41 +39,66 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 | out | output | follower output into 2 pF |
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
 
+The follower runs at 1.18 mA, above the 1 mA that the specification describes, because the binding compression row stands over the description's bias. At -6 dBm the converter's +1 dB of gain puts 0.18 V at 450 MHz on the 2 pF load, which needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews there (its 1 dB point was -6.09 dBm at ss_cold). 1.18 mA is the least bias, in whole mirror fingers, that holds the 1 dB point at -5 dBm or better at ss_cold and ff_hot. The trials are in doc/design_notes.rst.
+
+## Layout
+
+gp_input_core and gp_phase_gen are drawn by one klayout.db script, layout/gp_input_core.py, which takes every device's w, l and nf from the schematics in spice/ and writes build/gds/gp_phase_gen.gds and build/gds/gp_input_core.gds (`make layout`). GDS is never committed. The output group's generator is the same drawn cell, so both generators are simulated from their extraction, while gp_output_switches and gp_output_buffer stay schematics with estimated wire loads.
+
+![gp_input_core](doc/gp_input_core.png)
+
+The four path capacitors form a 4 x 4 common-centroid array of 0.875 pF MIM units (top of the picture), each path's four units at mirrored positions about the array's centre, with matched met4 taps to a met3 trunk per path. The four switches sit side by side below it on one rf bar fed from its middle, and the res_high_po resistors to vcm are straight. The phase generator (bottom) has its four slices as one cell placed by translation, one receiver cell for both clock pairs, every receiver output reaching its A and B inputs by branches of equal length on the same layers, and four gate wires of equal length and layers to the switches. The script checks these equalities and stops when one fails. Clock and gate nets run on metal1 and above, because the capacitance-only extraction cannot see their resistance. The picture is made by `make picture`.
+
 ## Results
 
-Each figure below is the worst over the corners (and mismatch samples) that its row names, from the run `signoff run signoff/gaspath.toml -j 8` of 2026-12-23 on the commit that added this table. Every figure comes from the schematics, with junction areas and estimated wire loads. No block is drawn yet, so none comes from an extracted layout, and the model does not exist yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt.
+Each figure below is the worst over the corners (and mismatch samples) that its row names, from `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23, at the commit that draws the core (487ec9b), which ran `signoff run` on each configuration with 8 jobs. gp_input_core and gp_phase_gen (both generators) are simulated from their extracted layout, with parallel fingers merged, and gp_output_switches and gp_output_buffer from their schematics with estimated wire loads, so every row of signoff/gaspath.toml is from that mix. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt. The model does not exist yet.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| translates_tt, strongest output tone | 443.75 to 456.25 MHz | 450 MHz | tt | schematic | met |
-| translates | 443.75 to 456.25 MHz | 450 MHz | every corner | schematic | met |
-| gain, at -26 dBm into 2 pF | at least -10 dB | +0.39 dB | ff_hot | schematic | met, pending the extracted core |
-| spurs | at most -32 dBc | -70.1 dBc | ff_hot | schematic | met, pending the extracted core |
-| spurs_mismatch, 16 samples | at most -32 dBc | -48.8 dBc | tt, sample 3 | schematic | met, pending the extracted core |
-| spurs_stretch | at most -40 dBc | -70.1 dBc | ff_hot | schematic | met (stretch) |
-| spurs_mismatch_stretch | at most -40 dBc | -48.8 dBc | tt, sample 3 | schematic | met (stretch) |
-| halfheight | at most 0.5% of the period | 0.070% | ss_cold | schematic | met, pending the extracted core |
-| halfheight_mismatch, 32 samples | at most 0.5% of the period | 0.205% | tt, sample 29 | schematic | met, pending the extracted core |
-| compression, input 1 dB point | at least -6 dBm at ss_cold and ff_hot | -6.09 dBm | ss_cold | schematic | missed, pending |
-| noise_figure, 290 K source | at most 12 dB | 10.6 dB | ff_hot | schematic with ideal folding | met |
-| noise_figure_stretch | at most 9 dB | 10.6 dB | ff_hot | schematic with ideal folding | missed (stretch) |
-| power | at most 14 mW at tt | 11.5 mW | tt | schematic | met |
+| translates_tt, strongest output tone | 443.75 to 456.25 MHz | 450 MHz | tt | extracted core | met |
+| translates | 443.75 to 456.25 MHz | 450 MHz | every corner | extracted core | met |
+| gain, at -26 dBm into 2 pF | at least -10 dB | +0.65 dB | ff_hot (+1.24 dB at best) | extracted core | met |
+| spurs | at most -32 dBc | -56.7 dBc | ss_cold | extracted core | met |
+| spurs_mismatch, 16 samples | at most -32 dBc | -49.7 dBc | tt, sample 5 | extracted core | met |
+| spurs_stretch | at most -40 dBc | -56.7 dBc | ss_cold | extracted core | met (stretch) |
+| spurs_mismatch_stretch | at most -40 dBc | -49.7 dBc | tt, sample 5 | extracted core | met (stretch) |
+| halfheight, eight phases | at most 0.5% of the period | 0.164% | tt | extracted core | met |
+| halfheight_mismatch, 32 samples | at most 0.5% of the period | 0.257% | tt, sample 18 | extracted core | met |
+| compression, input 1 dB point | at least -6 dBm at ss_cold and ff_hot | -4.76 dBm | ss_cold (-3.40 dBm at ff_hot) | extracted core | met |
+| noise_figure, 290 K source | at most 12 dB | 10.1 dB | ff_hot | extracted core, ideal folding | met |
+| noise_figure_stretch | at most 9 dB | 10.1 dB | ff_hot | extracted core, ideal folding | missed (stretch) |
+| power | at most 14 mW at tt | 13.38 mW | tt | extracted core | met |
 | model_gain | at most 1 dB | none | | | not built, pending |
+| core_halfheight (gp_input_core) | at most 0.5% of the period | 0.165% | tt | extracted core | met |
+| phase_gen_halfheight (gp_phase_gen) | at most 0.5% of the period | 0.057% | tt | extracted generator | met |
 
-The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The 4-path folding is the ideal factor pi^2/8 (0.91 dB) until the model gives its own. The rows that the specification holds with the input core extracted (gain, spurs, spurs_mismatch, halfheight, halfheight_mismatch) are met on the schematic only. signoff/pending lists every row and part that is not met or not built, with its reason.
+Both drawn cells have zero DRC errors in the kit's KLayout deck and in Magic's rules, and match their schematics in LVS. The planted faults are caught in the same run:
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| slice_mis_sized | the slice's second inverter drawn with its PMOS at the NMOS's 9 um, schematic and layout | halfheight | 7.76% at ss_cold |
+| long_receiver_branch | clock i's branch to slice 0 routed the long way round on met5, 31.6 fF more on the net | core_halfheight | 1.46% at ss_cold |
+
+The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The 4-path folding is the ideal factor pi^2/8 (0.91 dB) until the model gives its own. signoff/pending lists every row and part that is not met or not built, with its reason.
+
+The power of 13.38 mW is within the 14 mW row but above the 13 mW that the plan allowed once the core was drawn, and the 1 dB point of -4.76 dBm is below the -3 dBm that the plan expected of a 1.5 mA follower, because the bias was set at the least value that holds -5 dBm. doc/design_notes.rst gives both with their causes. The switch gates reach 2.03 V at ff_hot for a few picoseconds before each falling edge, 0.13 V above the 1.9 V supply and 0.23 V above the kit's 1.8 V device rating, from the last stage's input coupling through its own gate-drain overlap. No row covers this.
+
+The phases and noise benches were also run at five crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every crossing meets 0.2% systematic and 0.5% over 32 mismatch samples, and doc/crossings.rst has the table with the run that made it.
 
 The design has no feedback amplifier and no self-biased block, so no stability or start-up row applies. It has no logic, because the clocks come from outside the block.
 
-CPU time of one run of each testbench at tt on this machine, from ngspice's own count or `/usr/bin/time` around `signoff sim`:
+CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time` around `signoff sim ... --samples 0`, with the drawn cells extracted:
 
 | Testbench | Contents | CPU time |
 |---|---|---|
-| converter | 120 ns transient at 5 ps, FFT of the last 80 ns | 52 s |
-| phases | 10 ns transient, half-height durations of the eight phases | 6 s |
-| compression | eleven input levels from -26 to -3 dBm, 30 ns each | 73 s |
-| noise | .op and .noise of the on-state path | 2 s |
+| converter | 120 ns transient at 5 ps, FFT of the last 80 ns | 122 s |
+| phases | 10 ns transient, half-height durations of the eight phases | 13 s |
+| compression | fourteen input levels from -26 to 0 dBm, 30 ns each | 165 s |
+| noise | .op and .noise of the on-state path | 5 s |
+| core (gp_input_core) | 10 ns transient, the four input phases | 12 s |
+| phase_gen (gp_phase_gen) | 10 ns transient, the four output phases | 11 s |
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 3 min 43 s of wall time with 8 jobs and 11 min 36 s with `JOBS=2`, each about 23 CPU minutes, on 2026-12-23 on an 8-core machine. The converter's 16 mismatch samples take about 60% of it.
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 9 min 28 s of wall time with 8 jobs (51 CPU minutes) and JOBS2_TIME with `JOBS=2` on two cores, on 2026-12-23 on an 8-core machine. The converter's 16 mismatch samples take most of it.
 
 ## Use
 
@@ -87,4 +112,4 @@ The tests and the whole sign-off, as CI runs them:
 
     make check
 
-`make check` runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `JOBS=2 make check` limits the sign-off to two cores.
+`make check` runs the pytest tests, draws the layout and extracts it (`make layout`), then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `JOBS=2 make check` limits the sign-off to two cores. `make layout` needs the klayout Python module and calls `signoff extract`, and `make picture` redraws doc/gp_input_core.png from the GDS.
