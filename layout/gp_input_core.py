@@ -202,25 +202,12 @@ _MOS_CELLS = {}
 
 
 def mos(layout, model, w, l, nf, name=None, gate="top"):
-    """Draw one kit MOSFET as rectangles and return (cell, terminals).
+    """One kit MOSFET as rectangles, as (cell, terminals).
 
-    model: sky130_fd_pr__nfet_01v8, sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__pfet_01v8.
-    w: TOTAL width over all fingers in um (as in the schematic); each finger is w/nf wide,
-       snapped to the 5 nm grid. l: gate length in um. nf: number of fingers.
-    gate: "top" puts the gate contacts above the diffusion, "bottom" below it.
-
-    The diffusion spans x 0..width and y 0..finger in the cell's own um. The fingers are
-    vertical poly stripes; the nf + 1 source/drain columns alternate source, drain, source...
-    (column 0 is a source). Every column gets licons, an li1 strap, mcons and a met1 strap
-    as long as the finger. All gates are joined by a poly bar just past the diffusion with one
-    licon per finger, an li1 bar, one mcon per finger and a met1 bar. Implant (nsdm or psdm),
-    an nwell for a pfet and lvtn for an lvt device are drawn around the device; no taps (the
-    caller draws them, and merges implants and wells of neighbouring devices).
-
-    terminals is a dict of DBoxes in the cell's um:
-      "sd": list of the nf + 1 met1 straps, "source": their even indices, "drain": odd ones,
-      "gate": the met1 gate bar, "diff": the diffusion, "extent": the bounding box of all
-      drawn layers, plus "finger" (finger width), "width" (diff width), "type" ("n" or "p").
+    w is the total width over nf vertical fingers. Source and drain columns alternate from a
+    source at x = 0, each with a met1 strap; the gates meet in a met1 bar above (gate="top") or
+    below the diffusion. Taps are the caller's. terminals holds DBoxes: "sd", "source", "drain",
+    "gate", "diff" and "extent", with "finger", "width" and "type".
     """
     if model not in MODELS:
         raise LayoutError(f"mos: no drawing for {model}")
@@ -605,18 +592,8 @@ def via_stack(cell, x, y, count=3):
 
 
 def phase_gen(layout):
-    """The top cell gp_phase_gen.
-
-    Left to right: met4 power straps of the receivers, the receivers xrq and xri stacked as
-    one cell by translation about the column's centre (inputs on met3 from the left edge, all
-    four alike), a lane of met2 risers, a lane of four vertical met2 clock tracks, the four
-    slices stacked by translation in SLICE_ORDER, and the slices' met4 power straps; ph0..ph3
-    leave on met2 to the right edge, all of one length. Each clock leaves its receiver on
-    met3, climbs a riser and is fed by a met3 trunk to the exact middle of its track, so both
-    branches are one length on one layer each. The vdd straps join over the top on met4 and
-    the vss straps under the bottom. The cell records where the phases leave (outputs) and
-    its vss straps on met4 (vss_straps).
-    """
+    """The top cell gp_phase_gen, recording where its phases leave (outputs) and its met4 vss
+    straps (vss_straps)."""
     top = layout.create_cell("gp_phase_gen")
     sl = phase_slice(layout)
     receiver = clock_receiver(layout, "gp_clock_receiver", (0, 1, 3, 2))
