@@ -2,7 +2,7 @@
 
 gaspath is a 4-path frequency-translating down-converter for the SkyWater SKY130 process, built as an analog IP block for a software-defined radio receiver. Four nfet_01v8_lvt switches, driven by 25% phases at f1 = 1.5 GHz, sample a 1.45 GHz band from a 50 ohm source onto four 3.5 pF path capacitors. Four more switches, driven by 25% phases at f2 = 0.4 GHz, read the capacitors out in the opposite rotation into a PMOS source follower that drives 2 pF. The band leaves at f1 + f2 - fin = 450 MHz with its bandwidth unchanged and its spectrum inverted.
 
-The main figure is the untrimmed level of the image and harmonic spurs. These come from differences between the four phases' half-height durations, so both phase generators build every phase from the same NAND2 slice, with the clock whose rising edge starts the pulse on input a and the one whose falling edge ends it on input b. A pulse's half-height duration is a quarter period plus the alternating sum of the rise-minus-fall delays of the five stages from the clock receiver to the switch gate. Every stage has the same rise-to-fall ratio, and the slow stages (the NAND and the second inverter) add up to the same delay as the fast ones (the receiver, the first and the last inverter), so the alternating sum stays near zero as the N to P strength moves with the corner. Differential receivers with cross-coupled inverters make both outputs of a clock pair switch near its crossing.
+The main figure is the untrimmed level of the image and harmonic spurs. These come from differences between the four phases' half-height durations, so both phase generators build every phase from the same NAND2 slice, with the clock whose rising edge starts the pulse on input a and the one whose falling edge ends it on input b. A pulse's half-height duration is a quarter period plus the alternating sum of the rise-minus-fall delays of the five stages from the clock receiver to the switch gate. Every stage has about the same rise-to-fall ratio, and the slow stages (the NAND and the second inverter) add up to the same delay as the fast ones (the receiver, the first and the last inverter), so the alternating sum stays near zero as the N to P strength moves with the corner. Differential receivers with cross-coupled inverters make both outputs of a clock pair switch near its crossing.
 
 ## Block diagram
 
