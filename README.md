@@ -98,7 +98,7 @@ CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time
 | core (gp_input_core) | 10 ns transient, the four input phases | 12 s |
 | phase_gen (gp_phase_gen) | 10 ns transient, the four output phases | 11 s |
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 9 min 28 s of wall time with 8 jobs (51 CPU minutes) and JOBS2_TIME with `JOBS=2` on two cores, on 2026-12-23 on an 8-core machine. The converter's 16 mismatch samples take most of it.
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 9 min 28 s of wall time with 8 jobs (51 CPU minutes) and 27 min 25 s with `JOBS=2` pinned to two cores (53 CPU minutes), with the same figures, on 2026-12-23 on an 8-core machine. The converter's 16 mismatch samples take most of it.
 
 ## Use
 
