@@ -168,3 +168,13 @@ Switch gate above the supply
 ----------------------------
 
 The phases bench prints each switch gate's highest and lowest voltage. In the CI run of the commit that draws the core, the gates reach 1.94 V at tt, 1.86 V at ss_cold and 2.03 V at ff_hot, and fall to -0.13 V at worst (ss_cold). The overshoot lasts a few picoseconds before each falling edge and comes from the last stage's input coupling through its own gate-drain overlap. At ff_hot it is 0.13 V above the 1.9 V supply and 0.23 V above the kit's 1.8 V device rating. No row covers device stress, so this is recorded and not mended. A series resistor or a slower last stage would lower it at the cost of gate edge time, which the width rows at ss_cold already spend.
+
+Stale device outline in the layout script
+-----------------------------------------
+
+The layout script's MOSFET drawing returned its outline from the cell's bounding box before the layout was updated, so a 3 um finger reported (0, 0; 3, 3) in place of (-0.125, -0.46; 3.295, 3.18). The generator placed nothing from it, but the switch bank did. The outline is now taken after ``layout.update()``, and gp_phase_gen stayed DRC and LVS clean.
+
+Crossing mismatch at one corner only
+------------------------------------
+
+The first ``make crossings`` ran ``signoff sim`` with ``--samples 32`` and no ``--corner``, and the 32 samples then ran at the first crossing alone, which the table generator reported as missed samples at the others. The target now names all five crossings with ``--corner``.
