@@ -53,3 +53,45 @@ crossings:
 	echo "$$command"; status=0; $$command || status=$$?; \
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst --command "$$command" || exit 1; \
 	exit $$status
+
+# transistor sweeps for the committed tables in doc/tables, outside CI. Each table is written even
+# when a corner misses, and the target then fails with the simulator's status
+SWEEP_CORNERS := ss_cold,ff_hot
+
+.PHONY: sweep-compression sweep-spectrum plots
+sweep-compression:
+	@command="signoff sim signoff/gaspath.toml compression --corner $(SWEEP_CORNERS) --samples 0 -j 2 --out build/sweeps/compression"; \
+	echo "$$command"; status=0; $$command || status=$$?; \
+	$(PYTHON) -m sweeps.compression_table build/sweeps/compression doc/tables/compression.csv \
+		--corners $(SWEEP_CORNERS) --command "$$command" || exit 1; \
+	exit $$status
+
+sweep-spectrum:
+	@command="signoff sim signoff/gaspath.toml converter --corner tt --samples 0 --out build/sweeps/spectrum"; \
+	echo "$$command"; status=0; $$command || status=$$?; \
+	$(PYTHON) -m sweeps.spectrum_table build/sweeps/spectrum doc/tables/spectrum_tt.csv --command "$$command" || exit 1; \
+	exit $$status
+
+# the model's sweeps take each corner's parameters from a run of the model bench, with transistor
+# points from sweeps/skew.sp at tt beside them
+MODEL_RUN := signoff sim signoff/gaspath.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sweeps/model
+
+.PHONY: sweep-fin sweep-width
+sweep-fin:
+	@points="signoff sim sweeps/gaspath.toml skew --corner tt --at fin=1.425e9,1.45e9,1.475e9 -j 3 --out build/sweeps/fin"; \
+	echo "$(MODEL_RUN)"; status=0; $(MODEL_RUN) || status=$$?; \
+	echo "$$points"; $$points || status=$$?; \
+	$(PYTHON) -m sweeps.model_sweeps fin build/sweeps/model build/sweeps/fin doc/tables/fin.csv \
+		--command "$(MODEL_RUN); $$points" || exit 1; \
+	exit $$status
+
+sweep-width:
+	@points="signoff sim sweeps/gaspath.toml skew --corner tt --at delta=0,0.005,0.01,0.02 --at four=0,1 -j 4 --out build/sweeps/width"; \
+	echo "$(MODEL_RUN)"; status=0; $(MODEL_RUN) || status=$$?; \
+	echo "$$points"; $$points || status=$$?; \
+	$(PYTHON) -m sweeps.model_sweeps width build/sweeps/model build/sweeps/width doc/tables/width.csv \
+		doc/tables/dissymmetry_tones.csv --command "$(MODEL_RUN); $$points" || exit 1; \
+	exit $$status
+
+plots:
+	$(PYTHON) -m sweeps.plots doc/tables doc/plots

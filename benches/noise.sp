@@ -33,7 +33,9 @@ set num_threads=1
 set sqrnoise
 op
 print v(vdd) v(xdut.xcore.ph0) v(xdut.ph2_0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.ph2_1) v(xdut.ph2_2) v(xdut.ph2_3)
-* the paths' own baseband, |fin - f1|
+* the paths' own baseband, |fin - f1|; the ac run gives the model the path's Ron and C
+ac lin 1 50meg 50meg
+print vr(rf) vi(rf) vr(xdut.path0) vi(xdut.path0)
 noise v(out) vsig lin 1 50meg 50meg 1
 setplot noise1
 print all

@@ -7,9 +7,6 @@ import re
 T0 = 290.0
 ZERO_CELSIUS = 273.15
 
-# the ideal 4-path folding, in place of the model's until that exists
-FOLDING = math.pi ** 2 / 8
-
 # device totals must add up to the printed total within this fraction
 SUM_TOLERANCE = 1e-3
 
@@ -31,6 +28,27 @@ def noise_factor(total, source, temperature_c):
     if not total >= source:
         raise NoiseError(f"total noise {total:g} V^2/Hz is less than the source's own {source:g} V^2/Hz")
     return 1 + (total - source) / (source * T0 / kelvin)
+
+
+def converter_noise_factor(source, input_side, output_side, temperature_c, folding, loss):
+    """Noise factor of the converter for a source at T0, from output densities of the on-state path.
+
+    The source and the input switches fold over the clock harmonics (folding). The rest sits behind the
+    commutators, so it is referred to the input through the converter's gain rather than the on-state
+    path's (loss, their power ratio)."""
+    kelvin = temperature_c + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise NoiseError(f"temperature {temperature_c:g} C is below absolute zero")
+    if not source > 0:
+        raise NoiseError(f"source noise {source:g} V^2/Hz is not positive")
+    for name, value in (("input side", input_side), ("output side", output_side)):
+        if not (math.isfinite(value) and value >= 0):
+            raise NoiseError(f"{name} noise {value:g} V^2/Hz is not a finite, non-negative number")
+    for name, value in (("folding", folding), ("loss", loss)):
+        if not (math.isfinite(value) and value >= 1):
+            raise NoiseError(f"{name} {value:g} is not a finite factor of at least 1")
+    reference = source * T0 / kelvin
+    return (folding * (reference + input_side) + loss * output_side) / reference
 
 
 def decibels(factor):

@@ -1,13 +1,16 @@
 """Noise bench: benches/noise.sp on the cells that signoff supplies, with contributions grouped by terminals."""
 
+import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from gaspath.netlist import NetlistError, flatten, owner
-from gaspath.noise import FOLDING, NoiseError, decibels, device_totals, group_shares, noise_factor, read_densities
+from gaspath import decks
+from gaspath.model import Converter, ModelError
+from gaspath.noise import (NoiseError, converter_noise_factor, decibels, device_totals, group_shares, noise_factor,
+                           read_densities)
 from gaspath.worst import print_figures
 
 DECK = Path("benches/noise.sp")
@@ -21,6 +24,11 @@ ON = ("xdut.xcore.ph0", "xdut.ph2_0")
 OFF = ("xdut.xcore.ph1", "xdut.xcore.ph2", "xdut.xcore.ph3", "xdut.ph2_1", "xdut.ph2_2", "xdut.ph2_3")
 
 PATHS = [f"xdut.path{k}" for k in range(4)]
+
+# the converter bench's clocks and input; the source's ac phasor is 1 V
+F1, F2, FIN = 1.5e9, 0.4e9, 1.45e9
+BASEBAND = 50e6
+SOURCE_OHMS = 50.0
 
 
 def cm_resistor(device):
@@ -55,16 +63,12 @@ def read(path):
 
 def complete(deck, top, header, netlist):
     """The deck with the top's include replaced by the corner's models, the cells and the top itself."""
-    lines = deck.splitlines()
-    if sum(line.strip() == TOP_INCLUDE for line in lines) != 1:
+    if sum(line.strip() == TOP_INCLUDE for line in deck.splitlines()) != 1:
         raise NoiseError(f"{DECK} must hold the line '{TOP_INCLUDE}' exactly once")
-    # the blocks come from the netlist, so the top's own includes are dropped
-    body = [line for line in top.splitlines() if not line.lower().startswith(".include")]
-    replacement = [f".include {header}", f".include {netlist}", "", *body]
-    completed = []
-    for line in lines:
-        completed.extend(replacement if line.strip() == TOP_INCLUDE else [line])
-    return "\n".join(completed) + "\n"
+    try:
+        return decks.complete(deck, header, netlist, top)
+    except decks.DeckError as error:
+        raise NoiseError(str(error)) from None
 
 
 def circuit(completed, netlist_text):
@@ -115,16 +119,41 @@ def check_phases(text):
 
 
 def run(directory, completed):
-    (directory / "noise.sp").write_text(completed)
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=directory, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (directory / "noise.log").write_text(text)
-    if result.returncode != 0:
-        raise NoiseError(f"ngspice exited with {result.returncode}; see {directory / 'noise.log'}")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise NoiseError(f"ngspice: {errors[0].strip()}; see {directory / 'noise.log'}")
-    return text
+    try:
+        return decks.run(directory, "noise", completed)
+    except decks.DeckError as error:
+        raise NoiseError(str(error)) from None
+
+
+def ac_phasor(text, node):
+    real, imaginary = (node_value(text, f"{part}({node})") for part in ("vr", "vi"))
+    return complex(real, imaginary)
+
+
+def node_value(text, name):
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise NoiseError(f"the ac run does not print {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise NoiseError(f"{name} is not a number: {match.group(1)!r}") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"{name} is not finite")
+    return value
+
+
+def on_state_path(text):
+    """Ron and C of path 0 from the ac phasors of rf and the path, with the source's phasor at 1 V."""
+    rf, path = ac_phasor(text, "rf"), ac_phasor(text, "xdut.path0")
+    current = (1 - rf) / SOURCE_OHMS
+    if path == 0 or current == 0:
+        raise NoiseError("the ac run carries no signal to path 0")
+    ron = ((rf - path) / current).real
+    capacitance = (current / path).imag / (2 * math.pi * BASEBAND)
+    if not (ron > 0 and capacitance > 0):
+        raise NoiseError(f"path 0 reads as {ron:g} ohm and {capacitance:g} F")
+    return ron, capacitance
 
 
 def figures(text, temperature_c, devices):
@@ -133,10 +162,29 @@ def figures(text, temperature_c, devices):
     totals = device_totals(densities)
     if "rsrc" not in totals:
         raise NoiseError("the noise output holds no contribution of the source resistor rsrc")
+    tests = classify(devices, totals)
 
-    path = noise_factor(densities["onoise_spectrum"], totals["rsrc"], temperature_c)
-    result = {"nf_db": decibels(FOLDING * path), "path_nf_db": decibels(path)}
-    for label, share in group_shares(totals, classify(devices, totals)).items():
+    ron, capacitance = on_state_path(text)
+    try:
+        model = Converter.matched(F1, F2, FIN, SOURCE_OHMS, ron, capacitance)
+        folding, loss = model.folding(), model.conversion_loss()
+    except ModelError as error:
+        raise NoiseError(f"model: {error}") from None
+
+    source = totals["rsrc"]
+    input_side = sum(value for name, value in totals.items() if name != "rsrc" and tests["input_switch"](name))
+    output_side = sum(totals.values()) - source - input_side
+    factor = converter_noise_factor(source, input_side, output_side, temperature_c, folding, loss)
+    path = noise_factor(densities["onoise_spectrum"], source, temperature_c)
+    result = {
+        "nf_db": decibels(factor),
+        "path_nf_db": decibels(path),
+        "folding_db": decibels(folding),
+        "conversion_loss_db": decibels(loss),
+        "path_ron_ohms": ron,
+        "path_cap_pf": capacitance * 1e12,
+    }
+    for label, share in group_shares(totals, tests).items():
         result[f"{label}_pct"] = share
     return result
 
@@ -153,7 +201,9 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print_figures(result)
-    print(f"The folding is the ideal factor pi^2/8 ({decibels(FOLDING):.2f} dB), until the model gives its own.")
+    print("The noise figure is an estimate from .noise of the on-state path. The model adds the folding of the source "
+          "and input switches over the clock harmonics and refers the rest through the conversion gain, with matched "
+          "sharp phases and the corner's Ron and C of path 0.")
     return 0
 
 

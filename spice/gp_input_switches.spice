@@ -2,7 +2,7 @@
 .subckt gp_input_switches rf path0 path1 path2 path3 ph0 ph1 ph2 ph3 vcm vss
 
 * switches, drains on rf
-* 18 um gives 39 ohm at vgs = 1.6 V over tt, ss_cold and ff_hot; 6 fingers of 3 um
+* 18 um gives about 46 ohm at vgs = 1.6 V (model bench, tt to ff_hot); 6 fingers of 3 um
 xsw0 rf ph0 path0 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
 xsw1 rf ph1 path1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32
 xsw2 rf ph2 path2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1.74 ps=8.32

@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from gaspath.model import Converter
 from gaspath.noise import (
-    FOLDING,
     NoiseError,
+    converter_noise_factor,
     decibels,
     device_totals,
     group_shares,
@@ -43,9 +44,34 @@ def test_cold_corner_lowers_the_factor():
     assert noise_factor(total, source, -20) == pytest.approx(1 + 253.15 / 290, rel=1e-9)
 
 
-def test_folding_factor():
-    assert FOLDING == pytest.approx(1.2337, abs=1e-4)
-    assert decibels(FOLDING) == pytest.approx(0.912, abs=0.001)
+def test_converter_factor_of_the_source_alone_is_its_folding():
+    # the source's own temperature drops out, because the factor refers to a source at 290 K
+    for celsius in (-20, 27, 85):
+        source = thermal(50, celsius)
+        assert converter_noise_factor(source, 0.0, 0.0, celsius, 1.4, 1.7) == pytest.approx(1.4, rel=1e-12)
+
+
+def test_converter_factor_of_a_series_resistor_at_85_c():
+    # R7's case with no folding: a 50 ohm source and a 50 ohm series resistor, both at 85 C
+    source = thermal(50, 85)
+    assert decibels(converter_noise_factor(source, source, 0.0, 85, 1.0, 1.0)) == pytest.approx(3.49, abs=0.01)
+
+
+def test_converter_factor_weighs_each_side_by_its_own_factor():
+    source = thermal(50, 290 - 273.15)
+    factor = converter_noise_factor(source, source, 2 * source, 290 - 273.15, 1.5, 3.0)
+    assert factor == pytest.approx(1.5 * 2 + 3.0 * 2, rel=1e-12)
+    swapped = converter_noise_factor(source, 2 * source, source, 290 - 273.15, 1.5, 3.0)
+    assert swapped == pytest.approx(1.5 * 3 + 3.0 * 1, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "input_side, output_side, folding, loss",
+    [(-1e-18, 0.0, 1.2, 1.5), (0.0, float("nan"), 1.2, 1.5), (0.0, 0.0, 0.5, 1.5), (0.0, 0.0, 1.2, float("inf"))],
+)
+def test_impossible_converter_terms_fail(input_side, output_side, folding, loss):
+    with pytest.raises(NoiseError):
+        converter_noise_factor(1e-18, input_side, output_side, 27, folding, loss)
 
 
 @pytest.mark.parametrize(
@@ -148,19 +174,51 @@ v(xdut.ph2_2) = 1e-7
 v(xdut.ph2_3) = 1e-7
 """
 
+RON, CAP = 40.0, 3.5e-12
+
+
+def ac_lines(ron=RON, capacitance=CAP):
+    # a 50 ohm source driving Ron into C at 50 MHz, with the source's phasor at 1 V
+    impedance = 1 / (2j * math.pi * 50e6 * capacitance)
+    current = 1 / (50 + ron + impedance)
+    rf, path = 1 - 50 * current, current * impedance
+    return (f"vr(rf) = {rf.real:.12e}\nvi(rf) = {rf.imag:.12e}\n"
+            f"vr(xdut.path0) = {path.real:.12e}\nvi(xdut.path0) = {path.imag:.12e}\n")
+
 
 def test_bench_figures_at_290_k():
-    result = figures(PHASES + OUTPUT, 290 - 273.15, bench_devices())
+    result = figures(PHASES + ac_lines() + OUTPUT, 290 - 273.15, bench_devices())
+    assert result["path_ron_ohms"] == pytest.approx(RON, rel=1e-6)
+    assert result["path_cap_pf"] == pytest.approx(CAP * 1e12, rel=1e-6)
+
     # total 4 times the source: F = 1 + 3 before folding
     assert result["path_nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-9)
-    assert result["nf_db"] == pytest.approx(10 * math.log10(4 * FOLDING), abs=1e-9)
+    model = Converter.matched(1.5e9, 0.4e9, 1.45e9, 50.0, RON, CAP)
+    folding, loss = model.folding(), model.conversion_loss()
+    assert result["folding_db"] == pytest.approx(10 * math.log10(folding), abs=1e-6)
+
+    # source 2, input switches 0.5, the rest 5.5 of 8 (in 1e-18 V^2/Hz)
+    expected = (folding * 2.5 + loss * 5.5) / 2
+    assert result["nf_db"] == pytest.approx(10 * math.log10(expected), abs=1e-6)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("", "does not print vr\\(rf\\)"),
+    (ac_lines().replace("vi(xdut.path0) = ", "vi(xdut.path0) = x"), "not a number"),
+    (ac_lines(capacitance=-CAP), "reads as"),
+])
+def test_bench_refuses_a_missing_or_garbled_ac_run(lines, message):
+    with pytest.raises(NoiseError, match=message):
+        figures(PHASES + lines + OUTPUT, 27, bench_devices())
 
 
 def test_bench_refuses_a_phase_left_off():
     with pytest.raises(NoiseError, match="ph2_0 is at"):
-        figures(PHASES.replace("v(xdut.ph2_0) = 1.79", "v(xdut.ph2_0) = 0.9") + OUTPUT, 27, bench_devices())
+        figures(PHASES.replace("v(xdut.ph2_0) = 1.79", "v(xdut.ph2_0) = 0.9") + ac_lines() + OUTPUT, 27,
+                bench_devices())
     with pytest.raises(NoiseError, match="ph3 is at"):
-        figures(PHASES.replace("v(xdut.xcore.ph3) = 1e-7", "v(xdut.xcore.ph3) = 1.8") + OUTPUT, 27, bench_devices())
+        figures(PHASES.replace("v(xdut.xcore.ph3) = 1e-7", "v(xdut.xcore.ph3) = 1.8") + ac_lines() + OUTPUT, 27,
+                bench_devices())
     with pytest.raises(NoiseError, match="does not print"):
         figures(OUTPUT, 27, bench_devices())
 

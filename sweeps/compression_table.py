@@ -1,0 +1,133 @@
+"""Writes doc/tables/compression.csv from the post logs of a make sweep-compression run."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from gaspath.compression import CompressionError, level_name, p1db_dbm
+from sweeps.tables import TableError, provenance, write_table
+
+TARGET = "sweep-compression"
+SCRIPT = "sweeps/compression_table.py"
+BENCH = "compression"
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+GAIN = re.compile(r"gain_([mp])(\d+(?:p\d+)?)dbm_db")
+
+# the post prints six significant digits, so its 1 dB point and the one found here agree far better than this
+AGREEMENT_DB = 0.01
+
+
+def parse_figures(text, where):
+    """Figures printed as 'name = value', each name once; other lines are ignored."""
+    figures = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in figures:
+            raise TableError(f"{where}:{line_number}: {name} is printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise TableError(f"{where}:{line_number}: {name} is not a number: {value!r}") from None
+    return figures
+
+
+def level_of(name):
+    """Input level in dBm of a gain figure such as gain_m26dbm_db, or None for another figure."""
+    match = GAIN.fullmatch(name)
+    if not match:
+        return None
+    sign, digits = match.groups()
+    level = float(digits.replace("p", "."))
+    if sign == "m":
+        level = -level
+    if f"gain_{level_name(level)}_db" != name:
+        raise TableError(f"{name}: level name is not in the form that the post prints")
+    return level
+
+
+def corner_result(folder, corner):
+    """Gains by input level, the 1 dB point and the reason for a miss, for one corner's run."""
+    log = Path(folder) / "spec" / BENCH / corner / "post.log"
+    if not log.is_file():
+        return {}, None, f"no {log}, so the run did not reach its post"
+
+    figures = parse_figures(log.read_text(), log)
+    gains = {}
+    for name, value in figures.items():
+        level = level_of(name)
+        if level is not None:
+            gains[level] = value
+    if not gains:
+        return {}, None, f"{log} holds no gains"
+    gains = dict(sorted(gains.items()))
+
+    printed = figures.get("p1db_dbm")
+    try:
+        point = p1db_dbm(list(gains), list(gains.values()))
+    except CompressionError as error:
+        if printed is not None:
+            raise TableError(f"{log}: the post printed p1db_dbm = {printed:g} from gains that give none") from None
+        return gains, None, str(error)
+    if printed is not None and abs(printed - point) > AGREEMENT_DB:
+        raise TableError(f"{log}: the post printed p1db_dbm = {printed:g} where the gains give {point:.4f}")
+    return gains, point, None
+
+
+def formatted(value, digits):
+    return None if value is None else f"{value:.{digits}f}"
+
+
+def render(folder, corners):
+    """Comment lines, columns and rows of the table, and the misses by corner."""
+    results = {corner: corner_result(folder, corner) for corner in corners}
+    levels = sorted({level for gains, _, _ in results.values() for level in gains})
+
+    columns = ["figure", "input_dbm", *corners]
+    rows = []
+    for level in levels:
+        rows.append(["gain_db", f"{level:g}", *(formatted(results[corner][0].get(level), 4) for corner in corners)])
+    rows.append(["p1db_dbm", None, *(formatted(results[corner][1], 3) for corner in corners)])
+
+    notes = [
+        "gain_db: 450 MHz output tone over the available source voltage (half the emf), "
+        "at each available input power input_dbm.",
+        "p1db_dbm: available input power at which the gain is 1 dB below its value at the lowest level.",
+        "An empty cell was not measured.",
+    ]
+    misses = {corner: miss for corner, (_, _, miss) in results.items() if miss}
+    notes += [f"{corner} missed: {miss}" for corner, miss in misses.items()]
+    return notes, columns, rows, misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="the --out folder of the signoff sim run")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--corners", required=True, help="the corners of the run, with commas between them")
+    parser.add_argument("--command", required=True, help="the signoff sim command that made the folder")
+    arguments = parser.parse_args()
+
+    corners = [name for name in arguments.corners.split(",") if name]
+    try:
+        if not corners:
+            raise TableError("no corners given")
+        notes, columns, rows, misses = render(arguments.folder, corners)
+        comments = provenance(TARGET, SCRIPT, arguments.command) + notes
+        write_table(arguments.output, comments, columns, rows)
+    except (TableError, OSError) as error:
+        print(f"compression table: {error}", file=sys.stderr)
+        return 1
+
+    print(f"wrote {arguments.output}")
+    for corner, miss in misses.items():
+        print(f"compression table: {corner} missed: {miss}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

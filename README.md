@@ -85,6 +85,12 @@ The power of 13.38 mW is within the 14 mW row but above the 13 mW that the plan 
 
 The phases and noise benches were also run at five crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every crossing meets 0.2% systematic and 0.5% over 32 mismatch samples, and doc/crossings.rst has the table with the run that made it.
 
+The compression curve at ss_cold and ff_hot and the output spectrum at tt are also kept as tables, doc/tables/compression.csv and doc/tables/spectrum_tt.csv, with the command, date and commit that made them. `make plots` draws every table present into doc/plots/. At tt the strongest spurs are at 50 MHz (-61.6 dBc) and at the 350 MHz image (-61.7 dBc). The strongest bins above the spur limit are the 1150 MHz and 1450 MHz harmonic tones (-12.9 dBc and -30.7 dBc) and the 1900 MHz and 300 MHz clock tones (-27.3 dBc and -27.8 dBc), which no row limits.
+
+![compression](doc/plots/compression.png)
+
+![spectrum at tt](doc/plots/spectrum_tt.png)
+
 The design has no feedback amplifier and no self-biased block, so no stability or start-up row applies. It has no logic, because the clocks come from outside the block.
 
 CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time` around `signoff sim ... --samples 0`, with the drawn cells extracted:
@@ -113,3 +119,5 @@ The tests and the whole sign-off, as CI runs them:
     make check
 
 `make check` runs the pytest tests, draws the layout and extracts it (`make layout`), then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `JOBS=2 make check` limits the sign-off to two cores. `make layout` needs the klayout Python module and calls `signoff extract`, and `make picture` redraws doc/gp_input_core.png from the GDS.
+
+The sweeps run outside CI and need the extracted cells of `make layout`. `make sweep-compression` runs the compression testbench at ss_cold and ff_hot with two jobs and writes doc/tables/compression.csv, and `make sweep-spectrum` runs the converter testbench at tt and writes doc/tables/spectrum_tt.csv. A table is written even when a corner misses, and the target then fails. `make plots` needs matplotlib and redraws doc/plots/ from the committed tables.
