@@ -178,3 +178,23 @@ Crossing mismatch at one corner only
 ------------------------------------
 
 The first ``make crossings`` ran ``signoff sim`` with ``--samples 32`` and no ``--corner``, and the 32 samples then ran at the first crossing alone, which the table generator reported as missed samples at the others. The target now names all five crossings with ``--corner``.
+
+Noise figure with the model's folding
+-------------------------------------
+
+Until the model existed, the noise bench multiplied the on-state path's whole noise factor by the ideal folding factor pi^2/8 (0.91 dB), which gave 10.1 dB at ff_hot. That factor is right only for the source and the input switches. The output switch, the follower and its current source sit behind both commutators, so they must be referred to the input through the converter's gain to the readout node, which is 2.5 to 2.8 dB below the on-state path's at 50 MHz (the sinc-squared of the two commutators and the kernel's narrower bandwidth D f_RC). The noise bench now takes the folding of the source and input switches (1.45 to 1.65 dB) and this conversion loss from the model at the corner, with the corner's Ron and C of path 0 from an ac run in the same deck and sharp, matched phases, which fold the most. The noise figure rose to 10.16 dB at tt, 9.19 dB at ss_cold and 11.49 dB at ff_hot (``signoff sim signoff/gaspath.toml noise``, extracted core), within the 12 dB row by 0.5 dB at ff_hot. The follower and its current source make 51 to 60% of the on-state path's noise.
+
+The readout switch fault's width
+--------------------------------
+
+The readout switch fault was first written as the dropped digit alone, w=1.8 with nf=6. Six fingers of 0.3 um lie below the smallest nfet_01v8_lvt width, the kit's models have no bin for them, and ngspice stopped at every corner ("could not find a valid modelname"). The spurs row then failed because it had no value, which shows nothing about the circuit. The patch now gives the switch 1.8 um in one finger. Its Ron is 468 ohm at tt against 46 ohm, and the readout settles in 55 ps on that path against 5.5 ps (model bench, tt). The converter bench then gives -29.6, -30.0 and -29.0 dBc at tt, ss_cold and ff_hot, and the model predicts -28.7 dBc at tt.
+
+Tones far from the baseband in the model
+----------------------------------------
+
+The model's kernel is the slow-loop approximation of the switched RC, which gives each path a low-pass of bandwidth D f_RC at every frequency. It is close at the baseband, where the gain is within 0.27 dB of the transistors at every corner, but it overstates the path's content far from it. The even tone at 750 MHz comes through the input's second harmonic with the path at 1.55 GHz, and the model puts it at -29.6 dBc against -35.8 dBc on transistors at tt. The image and harmonic spurs that the specification limits come from the baseband and are within 1 to 4 dB of the transistors, so the model is kept as the paper gives it.
+
+Spur tones on clock harmonics
+-----------------------------
+
+The first transistor point of the input frequency sweep was at 1.40 GHz, where the baseband is 100 MHz. Every spur tone (m f2 plus or minus 100 MHz) then falls on a multiple of 100 MHz, where the clocks' own products lie, and the worst spur read -25.1 dBc (the 1.5 GHz clock at the 1500 MHz spur bin), against -40.8 dBc in the model, which has no clock feedthrough. The transistor points were moved to 1.425, 1.45 and 1.475 GHz, whose spur tones miss the clock products. The model's curve keeps 1.40 GHz, where other ideal products of the model also land on the spur tones.

@@ -21,7 +21,7 @@ The plan was reviewed before any design work, by reading and arithmetic alone. E
      - The model took only Ron, C and the widths, so it left out the follower and would predict about 2 dB more gain than the transistors.
      - Blocks model_gain
      - The model also takes the follower's complex gain at 450 MHz into 2 pF and the readout capacitance from an AC block run at the corner.
-     - Not yet covered. The model and its bench are listed in signoff/pending.
+     - The model bench at tt, ss_cold and ff_hot (model_gain, 0.24 to 0.26 dB), and the test in tests/test_model.py in which half the follower's gain moves the model's gain by -6.02 dB
    * - R3
      - Tuning only the NAND to zero imbalance leaves a whole inverter's rise-minus-fall in the pulse width, about 4% of the period, and the corner, threshold and gate-load terms add 1.3% at ss_cold.
      - Blocks halfheight
@@ -110,5 +110,5 @@ The first converter was reviewed again once it worked on its schematics: its net
    * - R13
      - An output switch at half size delays the readout steps by about 11 ps at ss_cold, which moves the spurs only to about -46 dBc.
      - Blocks the fault check
-     - The circuit fault drops a digit (1.8 um for 18 um), and the model is given each output path's readout settling.
-     - Not yet covered. The fault and the model are listed in signoff/pending.
+     - The circuit fault drops a digit (1.8 um for 18 um, in one finger because six fingers of 0.3 um do not simulate), and the model is given each output path's readout settling.
+     - The fault readout_switch_digit, caught by spurs at every corner (-29.6 dBc at tt), with the model bench's predicted spur moving from -58.7 to -28.7 dBc at tt; the readout-settling test in tests/test_model.py

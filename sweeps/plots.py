@@ -165,7 +165,7 @@ def plot_fin(path, output):
     spur.set_ylabel("worst spur (dBc)")
     spur.set_xlabel("input frequency (MHz)")
     gain.set_title("Conversion gain and spurs against input frequency", fontsize=10)
-    gain.legend(fontsize=7, ncols=4, loc="lower left")
+    gain.legend(fontsize=7, ncols=2, loc="upper left")
     save(figure, output, table)
 
 

@@ -1,0 +1,418 @@
+gaspath datasheet
+=================
+
+gaspath is a 4-path frequency-translating down-converter for the SkyWater SKY130 process, an analog IP block for a software-defined radio receiver. A 1.45 GHz band from a 50 ohm source is sampled by four nfet_01v8_lvt switches, driven by 25% phases at f1 = 1.5 GHz, onto four 3.5 pF MIM path capacitors. Four more switches, driven by 25% phases at f2 = 0.4 GHz, read the capacitors in the opposite rotation into a pfet_01v8 source follower that drives 2 pF. The band leaves at f1 + f2 - fin = 450 MHz with its bandwidth unchanged and its spectrum inverted.
+
+The untrimmed image and harmonic spurs are set by how well the four phases' half-height durations match. Both phase generators build every phase from one NAND2 slice with a tapered buffer, and the five stages from the clock receiver to the switch gate share one rise-to-fall ratio, so the pulse width stays at a quarter period as the N to P strength moves with process, supply and temperature. The input switches, their capacitors and their phase generator form one drawn cell, gp_input_core, with common-centroid capacitors and matched clock routing.
+
+The block has no logic. The clocks come from outside, and nothing acts on a state during operation, so no logic testbench, timing library or OpenROAD flow applies.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+             clk1_ip clk1_in clk1_qp clk1_qn             clk2_ip clk2_in clk2_qp clk2_qn
+             (1.5 GHz)      |                            (0.4 GHz)      |
+                     +--------------+                           +--------------+
+                     | gp_phase_gen |                           | gp_phase_gen |
+                     +--------------+                           +--------------+
+                            | ph0..ph3                                 | read in the order 0 3 2 1
+    rf --+------------------------+  path0..3  +--------------------+ readout +------------------+
+    50 R | gp_input_switches      |============| gp_output_switches |---------| gp_output_buffer |-- out
+         | 4 x 3.5 pF, R_cm       |            | R_cm               |         | PMOS follower    |   2 pF
+         +------------------------+            +--------------------+         +------------------+
+    |<------------ gp_input_core ------------->|                                 ibias (100 uA)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf
+     - input
+     - Signal from a 50 ohm source whose DC level is vcm
+   * - clk1_ip, clk1_in, clk1_qp, clk1_qn
+     - input
+     - 1.5 GHz differential quadrature clocks of 50% duty, I leading Q by 90 degrees, rail to rail
+   * - clk2_ip, clk2_in, clk2_qp, clk2_qn
+     - input
+     - 0.4 GHz clocks of the same form
+   * - vcm
+     - input
+     - Common-mode reference of the paths and the readout node, 0.20 V
+   * - ibias
+     - input
+     - Bias reference, 100 uA drawn out of the pin
+   * - out
+     - output
+     - Follower output, for a 2 pF load
+   * - vdd
+     - supply
+     - 1.7 V to 1.9 V
+   * - vss
+     - supply
+     - Ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Input clock frequency f1
+     -
+     - 1.5
+     -
+     - GHz
+   * - Output clock frequency f2
+     -
+     - 0.4
+     -
+     - GHz
+   * - Clock edge, 10 to 90 %, into 100 ohm
+     -
+     - 40
+     -
+     - ps
+   * - Input frequency fin
+     - 1.40
+     - 1.45
+     - 1.49
+     - GHz
+   * - Source resistance
+     -
+     - 50
+     -
+     - ohm
+   * - Load capacitance at out
+     -
+     - 2
+     -
+     - pF
+   * - vcm
+     -
+     - 0.20
+     -
+     - V
+   * - ibias
+     -
+     - 100
+     -
+     - uA
+
+The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the three corners, or over the mismatch samples where the condition names them, and typical is tt. The source is the simulated netlist: gp_input_core and both phase generators extracted from their layout (parallel fingers merged), with gp_output_switches and gp_output_buffer from their schematics with estimated wire loads. Run A is ``bash .ci/run`` in a fresh clone of commit 19a1fab with an empty HOME on 2026-12-23, which ended in SIGNOFF PASS for all three configurations. Other runs are named where they are used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 9 9 9 7 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - Conversion gain (output tone over half the source emf)
+     - -26 dBm at 1.45 GHz, 450 MHz into 2 pF
+     - 0.65
+     - 1.10
+     - 1.24
+     - dB
+     - extracted core, run A
+   * - Strongest output tone, 25 MHz to 2 GHz
+     - as above
+     - 450
+     - 450
+     - 450
+     - MHz
+     - extracted core, run A
+   * - Image and harmonic spurs (50, 350, 1250, 1550, 1650, 1950 MHz), worst
+     - as above, no trim
+     - -63.8
+     - -61.6
+     - -56.7
+     - dBc
+     - extracted core, run A
+   * - Spurs under mismatch, worst
+     - 16 samples at tt
+     - -63.8
+     -
+     - -49.7
+     - dBc
+     - extracted core, run A
+   * - Image at 350 MHz
+     - tt
+     -
+     - -61.7
+     -
+     - dBc
+     - extracted core, ``make sweep-spectrum``
+   * - Half-height duration error, worst of eight phases
+     - against 25% of the period
+     - 0.077
+     - 0.164
+     - 0.164
+     - % of period
+     - extracted core, run A
+   * - Half-height duration error under mismatch
+     - 32 samples at tt
+     - 0.087
+     -
+     - 0.257
+     - % of period
+     - extracted core, run A
+   * - Input 1 dB compression, available power
+     - ss_cold and ff_hot
+     - -4.76
+     -
+     - -3.40
+     - dBm
+     - extracted core, run A
+   * - Noise figure, 290 K source (estimate)
+     - 450 MHz
+     - 9.19
+     - 10.16
+     - 11.49
+     - dB
+     - extracted core and model, run A
+   * - Supply power, both clock groups running
+     - tt
+     -
+     - 13.38
+     -
+     - mW
+     - extracted core, run A
+   * - Model gain against the transistors, magnitude of the difference
+     - -26 dBm
+     - 0.24
+     - 0.24
+     - 0.26
+     - dB
+     - model and extracted core, run A
+   * - Input switch on-resistance
+     - vgs = vdd - vcm
+     - 46.2
+     - 46.2
+     - 47.0
+     - ohm
+     - extracted core, model bench, run A
+   * - Path capacitance, with wiring and switches
+     -
+     - 3.34
+     - 3.76
+     - 4.20
+     - pF
+     - extracted core, model bench, run A
+   * - Readout node capacitance at 450 MHz
+     -
+     - 119
+     - 125
+     - 138
+     - fF
+     - schematic, model bench, run A
+   * - Follower gain into 2 pF at 450 MHz
+     -
+     - -2.58
+     - -2.01
+     - -1.65
+     - dB
+     - schematic, model bench, run A
+
+Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 7dd1d77 with uncommitted changes that did not touch the circuit).
+
+Model
+-----
+
+gaspath/model.py computes the converter's harmonic transfer functions. Each phase is a trapezoid known by its two half-height crossings and its 10 to 90 % edges, and its Fourier coefficients weight the transfer of an input tone through harmonic n of the input commutator and harmonic m of the output commutator, as in "Analysis of Clock Signals Imperfections and Their Impact on an N-path Frequency Down-converter" (Labrunee, Sombrin, David, Cazaux), Sections II to IV. Each path is the switched-RC kernel of "Behavioural modelling with the reception of a modulated signal of a radio-frequency receiver based on N-path filters and mixers" (Gubert, Lolis), Section II.A, equation (3), with the source resistance and the switch's on-resistance in series. Each output path's readout settling (its switch's Ron times the readout capacitance) delays its readout window, and the follower's complex gain, tabulated from 10 MHz to 2.1 GHz, scales every output tone.
+
+The model bench (``signoff sim signoff/gaspath.toml model``) takes every parameter from block runs at the corner: Ron of the eight switches from an operating point, the path and readout capacitance from an ac run, the eight half-height crossings and edges from a 6 ns phase run, and the follower's gain from an ac run. It compares the model with a 60 ns transistor run of the converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Model gain (dB)
+     - Transistor gain (dB)
+     - Difference (dB)
+     - Model spur (dBc)
+     - Transistor spur (dBc)
+     - Noise folding (dB)
+   * - tt
+     - 1.33
+     - 1.10
+     - 0.24
+     - -58.7
+     - -61.6
+     - 1.54
+   * - ss_cold
+     - 1.49
+     - 1.24
+     - 0.25
+     - -56.8
+     - -56.7
+     - 1.45
+   * - ff_hot
+     - 0.91
+     - 0.65
+     - 0.26
+     - -59.9
+     - -63.8
+     - 1.65
+
+The figures are from run A. The model reproduces both results of the clock-imperfections paper. With the half-height duration held, 30 ps edges of any kind move its gain by less than 0.1 dB and its spurs by less than 1 dB. A 2-cycle width error raises only the tones around odd harmonics of f2, and a 4-cycle one raises the tones around every harmonic but the fourth. The same patterns appear on transistors when the bench's input clocks are skewed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 13 13 13 13 13 13
+
+   * - Tone (MHz)
+     - Harmonic of f2
+     - Model, matched
+     - Model, 2-cycle
+     - Model, 4-cycle
+     - Transistors, matched
+     - Transistors, 2-cycle
+     - Transistors, 4-cycle
+   * - 50
+     - 0
+     - -58.7
+     - -58.4
+     - -36.2
+     - -61.6
+     - -59.5
+     - -37.0
+   * - 350
+     - 1
+     - -70.3
+     - -36.2
+     - -45.7
+     - -61.7
+     - -38.2
+     - -49.5
+   * - 750
+     - 2
+     - -29.6
+     - -29.6
+     - -28.3
+     - -35.8
+     - -35.8
+     - -33.9
+   * - 850
+     - 2
+     - -39.6
+     - -39.6
+     - -42.8
+     - -51.2
+     - -51.1
+     - -49.1
+   * - 1250
+     - 3
+     - -70.9
+     - -50.2
+     - -61.1
+     - -77.8
+     - -51.7
+     - -61.0
+   * - 1550
+     - 4
+     - -73.6
+     - -69.8
+     - -72.2
+     - -77.8
+     - -59.6
+     - -70.9
+   * - 1650
+     - 4
+     - -72.4
+     - -72.1
+     - -72.1
+     - -74.6
+     - -76.4
+     - -79.3
+   * - 1950
+     - 5
+     - -73.3
+     - -55.8
+     - -64.4
+     - -73.6
+     - -60.0
+     - -62.7
+
+Levels are in dBc at tt, with each pattern at a width error of 1% of the input period (doc/tables/dissymmetry_tones.csv, ``make sweep-width``). On transistors the 2-cycle error also lifts the 1550 MHz tone by 18 dB, to 21 dB below the image. That tone is reached through the input's second harmonic, where the 2-cycle pattern is allowed as well, and the paper's rule holds for the tones reached through the fundamental. The model's kernel overstates the paths' content far from the baseband, so its 750 and 850 MHz tones, which come through the input's second harmonic, are 6 to 12 dB above the transistors'.
+
+Typical characteristics
+-----------------------
+
+.. figure:: plots/fin.png
+
+   Conversion gain and worst spur against the input frequency, from the model at each corner and from transistors at tt (doc/tables/fin.csv, ``make sweep-fin``). At 1.40 GHz every spur tone lies on a multiple of 100 MHz, where other products of the converter also land, so the worst spur there is not a dissymmetry spur.
+
+.. figure:: plots/width.png
+
+   Worst spur against a 2-cycle and a 4-cycle width error of the input phases at tt, from the model and from transistors with skewed input clocks (doc/tables/width.csv, ``make sweep-width``). The spur limit is reached at about 1.6% of the period in the model and 2% on transistors, against a worst measured error of 0.26% under mismatch.
+
+.. figure:: plots/compression.png
+
+   Conversion gain against available input power at ss_cold and ff_hot (doc/tables/compression.csv, ``make sweep-compression``).
+
+.. figure:: plots/spectrum_tt.png
+
+   Output spectrum at tt, -26 dBm at 1.45 GHz (doc/tables/spectrum_tt.csv, ``make sweep-spectrum``).
+
+The tables under doc/tables name the command, date and commit that made them, and ``make plots`` draws the pictures from them.
+
+Layout
+------
+
+.. figure:: gp_input_core.png
+
+   gp_input_core: the 4 x 4 common-centroid array of 0.875 pF MIM units (top), the four switches on one rf bar and the res_high_po resistors (middle), and the phase generator (bottom).
+
+gp_input_core and gp_phase_gen are drawn by layout/gp_input_core.py from the sizes in the schematics. Both have zero DRC errors in the kit's KLayout deck and Magic's rules, and match their schematics in LVS (run A).
+
+Deviations from the specification's description
+-----------------------------------------------
+
+The follower runs at 1.18 mA rather than the 1 mA that the specification describes, because the binding compression row stands over the description's bias. At -6 dBm the 2 pF load needs about 1.02 mA of peak current at 450 MHz, so the 1 mA follower slewed and its 1 dB point was -6.09 dBm at ss_cold. 1.18 mA is the least bias, in whole mirror fingers, that holds -5 dBm at ss_cold and ff_hot.
+
+The switches measure about 46 ohm rather than the description's 40 ohm, at vgs = vdd - vcm. The path capacitance is 3.5 pF of MIM plus about 0.26 pF of switch and wiring capacitance at tt.
+
+Limits
+------
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part.
+
+The follower and its current source make 51 to 60% of the on-state path's noise, and the noise figure misses the 9 dB stretch row at every corner (11.49 dB at ff_hot).
+
+The switch gates reach 2.03 V at ff_hot for a few picoseconds before each falling edge, 0.23 V above the kit's 1.8 V device rating. No row covers device stress.
+
+The input frequency range is that of the sweep, 1.40 to 1.49 GHz. At 1.50 GHz the baseband falls to DC and the wanted tone lies on the 400 MHz clock.

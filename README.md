@@ -22,7 +22,7 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 
 | Block | File | Contents |
 |---|---|---|
-| gp_input_switches | spice/gp_input_switches.spice | four 18 um nfet_01v8_lvt switches (39 ohm), four 3.5 pF path capacitors of four 0.875 pF cap_mim_m3_1 units each, four 40 kohm res_high_po to vcm |
+| gp_input_switches | spice/gp_input_switches.spice | four 18 um nfet_01v8_lvt switches (46 ohm), four 3.5 pF path capacitors of four 0.875 pF cap_mim_m3_1 units each, four 40 kohm res_high_po to vcm |
 | gp_phase_gen | spice/gp_phase_gen.spice | two differential clock receivers and four identical NAND2 slices with tapered buffers, drawn by layout/gp_input_core.py |
 | gp_input_core | spice/gp_input_core.spice | gp_phase_gen and gp_input_switches, phase nets ph0..ph3, drawn by layout/gp_input_core.py |
 | gp_output_switches | spice/gp_output_switches.spice | four switches of the input size and one res_high_po from readout to vcm |
@@ -51,7 +51,7 @@ The four path capacitors form a 4 x 4 common-centroid array of 0.875 pF MIM unit
 
 ## Results
 
-Each figure below is the worst over the corners (and mismatch samples) that its row names, from `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23, at the commit that draws the core (487ec9b), which ran `signoff run` on each configuration with 8 jobs. gp_input_core and gp_phase_gen (both generators) are simulated from their extracted layout, with parallel fingers merged, and gp_output_switches and gp_output_buffer from their schematics with estimated wire loads, so every row of signoff/gaspath.toml is from that mix. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt. The model does not exist yet.
+Each figure below is the worst over the corners (and mismatch samples) that its row names, from `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 19a1fab, which ran `signoff run` on each configuration with 6 jobs and ended in SIGNOFF PASS for all three. gp_input_core and gp_phase_gen (both generators) are simulated from their extracted layout, with parallel fingers merged, and gp_output_switches and gp_output_buffer from their schematics with estimated wire loads, so every row of signoff/gaspath.toml is from that mix. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt. doc/datasheet.rst gives the minimum, typical and maximum of each figure.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -65,10 +65,10 @@ Each figure below is the worst over the corners (and mismatch samples) that its 
 | halfheight, eight phases | at most 0.5% of the period | 0.164% | tt | extracted core | met |
 | halfheight_mismatch, 32 samples | at most 0.5% of the period | 0.257% | tt, sample 18 | extracted core | met |
 | compression, input 1 dB point | at least -6 dBm at ss_cold and ff_hot | -4.76 dBm | ss_cold (-3.40 dBm at ff_hot) | extracted core | met |
-| noise_figure, 290 K source | at most 12 dB | 10.1 dB | ff_hot | extracted core, ideal folding | met |
-| noise_figure_stretch | at most 9 dB | 10.1 dB | ff_hot | extracted core, ideal folding | missed (stretch) |
+| noise_figure, 290 K source | at most 12 dB | 11.49 dB | ff_hot (9.19 dB at best) | extracted core, model's folding | met |
+| noise_figure_stretch | at most 9 dB | 11.49 dB | ff_hot | extracted core, model's folding | missed (stretch) |
 | power | at most 14 mW at tt | 13.38 mW | tt | extracted core | met |
-| model_gain | at most 1 dB | none | | | not built, pending |
+| model_gain, model against transistors | at most 1 dB | 0.26 dB | ff_hot (0.24 dB at tt) | model and extracted core | met |
 | core_halfheight (gp_input_core) | at most 0.5% of the period | 0.165% | tt | extracted core | met |
 | phase_gen_halfheight (gp_phase_gen) | at most 0.5% of the period | 0.057% | tt | extracted generator | met |
 
@@ -78,14 +78,27 @@ Both drawn cells have zero DRC errors in the kit's KLayout deck and in Magic's r
 |---|---|---|---|
 | slice_mis_sized | the slice's second inverter drawn with its PMOS at the NMOS's 9 um, schematic and layout | halfheight | 7.76% at ss_cold |
 | long_receiver_branch | clock i's branch to slice 0 routed the long way round on met5, 31.6 fF more on the net | core_halfheight | 1.46% at ss_cold |
+| readout_switch_digit | path 1's output switch at 1.8 um for 18 um (one finger) | spurs | -29.0 dBc at ff_hot (-30.0 to -29.0 dBc at the three corners) |
 
-The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The 4-path folding is the ideal factor pi^2/8 (0.91 dB) until the model gives its own. signoff/pending lists every row and part that is not met or not built, with its reason.
+The readout switch fault moves the model as well. One run of the model bench at tt on a copy with the patch applied (`signoff sim signoff/gaspath.toml model --corner tt`) measured 468 ohm on that switch and 55 ps of readout settling, and the model's predicted spur went from -58.7 dBc without the patch (run above) to -28.7 dBc with it, against -29.6 dBc from the transistor run in the same bench.
+
+### Model
+
+gaspath/model.py computes the harmonic transfer functions of both commutators from the Fourier coefficients of trapezoidal phases with their own half-height crossings and edges, the switched-RC kernel of each path with the source resistance and Ron in series, each output path's readout settling, and the follower's complex gain. The model bench takes each parameter from block runs at the corner and compares the model's gain with a 60 ns transistor run of the converter. The model's gain is 0.24, 0.25 and 0.26 dB above the transistors' at tt, ss_cold and ff_hot. Its tests in tests/test_model.py hold it to known answers, among them the sum rule of matched phases, the -45 degree kernel phase, mirrored errors of both signs, edges that do not matter at a fixed half-height duration, and the 2-cycle and 4-cycle spur patterns of the clock-imperfections paper. doc/datasheet.rst compares the model's tones with the transistors' for both patterns.
+
+The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The model folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0 from an ac run in the same deck. The ideal factor pi^2/8 that stood in before gave 10.1 dB at ff_hot. signoff/pending lists every row and part that is not met or not built, with its reason.
 
 The power of 13.38 mW is within the 14 mW row but above the 13 mW that the plan allowed once the core was drawn, and the 1 dB point of -4.76 dBm is below the -3 dBm that the plan expected of a 1.5 mA follower, because the bias was set at the least value that holds -5 dBm. doc/design_notes.rst gives both with their causes. The switch gates reach 2.03 V at ff_hot for a few picoseconds before each falling edge, 0.13 V above the 1.9 V supply and 0.23 V above the kit's 1.8 V device rating, from the last stage's input coupling through its own gate-drain overlap. No row covers this.
 
-The phases and noise benches were also run at five crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every crossing meets 0.2% systematic and 0.5% over 32 mismatch samples, and doc/crossings.rst has the table with the run that made it.
+The phases and noise benches were also run at five crossings of process, supply, temperature and passives (`make crossings`, outside CI), before the noise bench took the model's folding. Every crossing meets 0.2% systematic and 0.5% over 32 mismatch samples, and doc/crossings.rst has the table with the run that made it.
 
-The compression curve at ss_cold and ff_hot and the output spectrum at tt are also kept as tables, doc/tables/compression.csv and doc/tables/spectrum_tt.csv, with the command, date and commit that made them. `make plots` draws every table present into doc/plots/. At tt the strongest spurs are at 50 MHz (-61.6 dBc) and at the 350 MHz image (-61.7 dBc). The strongest bins above the spur limit are the 1150 MHz and 1450 MHz harmonic tones (-12.9 dBc and -30.7 dBc) and the 1900 MHz and 300 MHz clock tones (-27.3 dBc and -27.8 dBc), which no row limits.
+### Sweeps
+
+The long sweeps run outside CI and keep their results in doc/tables/, each table naming the command, date and commit that made it, and `make plots` draws doc/plots/ from them. At tt the strongest spurs are at 50 MHz (-61.6 dBc) and at the 350 MHz image (-61.7 dBc). The strongest bins above the spur limit are the 1150 MHz and 1450 MHz harmonic tones (-12.9 dBc and -30.7 dBc) and the 1900 MHz and 300 MHz clock tones (-27.3 dBc and -27.8 dBc), which no row limits. The model's gain lies within 0.33 dB of the transistors' at 1.425, 1.45 and 1.475 GHz, and its worst spur against a 2-cycle or 4-cycle width error within 2.1 dB of theirs (the model higher) at 0.5, 1 and 2% of the period.
+
+![gain and spurs against input frequency](doc/plots/fin.png)
+
+![spurs against width error](doc/plots/width.png)
 
 ![compression](doc/plots/compression.png)
 
@@ -93,18 +106,19 @@ The compression curve at ss_cold and ff_hot and the output spectrum at tt are al
 
 The design has no feedback amplifier and no self-biased block, so no stability or start-up row applies. It has no logic, because the clocks come from outside the block.
 
-CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time` around `signoff sim ... --samples 0`, with the drawn cells extracted:
+CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time` around `signoff sim ... --samples 0` on 2026-12-23, with the drawn cells extracted and merged:
 
 | Testbench | Contents | CPU time |
 |---|---|---|
-| converter | 120 ns transient at 5 ps, FFT of the last 80 ns | 122 s |
-| phases | 10 ns transient, half-height durations of the eight phases | 13 s |
-| compression | fourteen input levels from -26 to 0 dBm, 30 ns each | 165 s |
-| noise | .op and .noise of the on-state path | 5 s |
-| core (gp_input_core) | 10 ns transient, the four input phases | 12 s |
-| phase_gen (gp_phase_gen) | 10 ns transient, the four output phases | 11 s |
+| converter | 120 ns transient at 5 ps, FFT of the last 80 ns | 58 s |
+| phases | 10 ns transient, half-height durations of the eight phases | 8 s |
+| compression | fourteen input levels from -26 to 0 dBm, 30 ns each | 91 s |
+| noise | .op, .ac and .noise of the on-state path, and the model's folding | 4 s |
+| model | block runs, a 6 ns phase run and a 60 ns converter run, and the model | 22 s |
+| core (gp_input_core) | 10 ns transient, the four input phases | 7 s |
+| phase_gen (gp_phase_gen) | 10 ns transient, the four output phases | 7 s |
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 9 min 28 s of wall time with 8 jobs (51 CPU minutes) and 27 min 25 s with `JOBS=2` pinned to two cores (53 CPU minutes), with the same figures, on 2026-12-23 on an 8-core machine. The converter's 16 mismatch samples take most of it.
+CI_TIMING
 
 ## Use
 
@@ -120,4 +134,4 @@ The tests and the whole sign-off, as CI runs them:
 
 `make check` runs the pytest tests, draws the layout and extracts it (`make layout`), then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `JOBS=2 make check` limits the sign-off to two cores. `make layout` needs the klayout Python module and calls `signoff extract`, and `make picture` redraws doc/gp_input_core.png from the GDS.
 
-The sweeps run outside CI and need the extracted cells of `make layout`. `make sweep-compression` runs the compression testbench at ss_cold and ff_hot with two jobs and writes doc/tables/compression.csv, and `make sweep-spectrum` runs the converter testbench at tt and writes doc/tables/spectrum_tt.csv. A table is written even when a corner misses, and the target then fails. `make plots` needs matplotlib and redraws doc/plots/ from the committed tables.
+The sweeps run outside CI and need the extracted cells of `make layout`. `make sweep-compression` runs the compression testbench at ss_cold and ff_hot with two jobs and writes doc/tables/compression.csv, and `make sweep-spectrum` runs the converter testbench at tt and writes doc/tables/spectrum_tt.csv. `make sweep-fin` runs the model bench at the three corners and sweeps/skew.sp at three input frequencies at tt, and writes doc/tables/fin.csv. `make sweep-width` runs the model bench and sweeps/skew.sp with 2-cycle and 4-cycle width errors of 0.5, 1 and 2% of the period, and writes doc/tables/width.csv and doc/tables/dissymmetry_tones.csv. sweeps/gaspath.toml holds the skewed-clock testbench, outside signoff/ so that CI does not run it. A table is written even when a corner misses, and the target then fails. `make plots` needs matplotlib and redraws doc/plots/ from the committed tables. The datasheet is doc/datasheet.rst.
