@@ -34,6 +34,12 @@ HIGHEST = 2.1e9
 # tones of one frequency are merged within this many hertz
 SAME_TONE = 1.0
 
+# entries of the model bench's parameters.json
+TOP_KEYS = ("f1_hz", "f2_hz", "fin_hz", "source_ohms", "paths", "readout_cap_f", "follower")
+PATH_KEYS = ("input_ron_ohms", "cap_f", "input_phase", "output_ron_ohms", "output_phase")
+PHASE_KEYS = ("rise_s", "fall_s", "rise_time_s", "fall_time_s")
+FOLLOWER_KEYS = ("freq_hz", "gain_re", "gain_im")
+
 
 class ModelError(ValueError):
     pass
@@ -130,10 +136,14 @@ class Converter:
     @classmethod
     def from_parameters(cls, parameters):
         """The model from the model bench's parameters.json contents; a missing or garbled entry fails."""
+        _known(parameters, TOP_KEYS, "parameters")
         paths = _entry(parameters, "paths", list)
         if len(paths) != PATHS:
             raise ModelError(f"paths holds {len(paths)} entries, not {PATHS}")
+        for index, path in enumerate(paths):
+            _known(path, PATH_KEYS, f"path {index}")
         follower = _entry(parameters, "follower", dict)
+        _known(follower, FOLLOWER_KEYS, "follower")
         frequency = _numbers(follower, "freq_hz")
         real, imaginary = _numbers(follower, "gain_re"), _numbers(follower, "gain_im")
         if not (len(frequency) == len(real) == len(imaginary) >= 2):
@@ -311,6 +321,14 @@ class Converter:
         return float(static / converter ** 2)
 
 
+def _known(mapping, keys, where):
+    if not isinstance(mapping, dict):
+        raise ModelError(f"{where} is not a mapping: {mapping!r}")
+    unknown = sorted(set(mapping) - set(keys))
+    if unknown:
+        raise ModelError(f"{where} holds unknown parameters {unknown}")
+
+
 def _entry(mapping, key, kind):
     if not isinstance(mapping, dict) or key not in mapping:
         raise ModelError(f"missing parameter {key}")
@@ -340,6 +358,7 @@ def _numbers(mapping, key):
 
 
 def _phase(mapping):
+    _known(mapping, PHASE_KEYS, "phase")
     phase = Phase(_number(mapping, "rise_s"), _number(mapping, "fall_s"),
                   _positive(mapping, "rise_time_s"), _positive(mapping, "fall_time_s"))
     if not phase.fall > phase.rise:

@@ -11,7 +11,7 @@ import numpy as np
 
 from gaspath.converter import MHZ, SOURCE_EMF, SOURCE_OHMS, SPURS, WANTED, ConverterError, dbc
 from gaspath.decks import DeckError, complete, run
-from gaspath.model import Converter, ModelError
+from gaspath.model import PHASE_KEYS, Converter, ModelError
 from gaspath.netlist import NetlistError, logical_lines
 from gaspath.phases import MeasurementError, edge_times, pulses, wrap
 from gaspath.spectrum import SpectrumError, tone_amplitudes
@@ -57,10 +57,6 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
 GROUNDS = ("0", "vss")
 
-PHASE_KEYS = ("rise_s", "fall_s", "rise_time_s", "fall_time_s")
-PATH_KEYS = ("input_ron_ohms", "cap_f", "input_phase", "output_ron_ohms", "output_phase")
-TOP_KEYS = ("f1_hz", "f2_hz", "fin_hz", "source_ohms", "paths", "readout_cap_f", "follower")
-FOLLOWER_KEYS = ("freq_hz", "gain_re", "gain_im")
 
 
 class BenchError(Exception):
@@ -314,57 +310,11 @@ def transistor_tones(time, values):
 
 # parameters
 
-def check_parameters(parameters):
-    """Raise BenchError unless parameters has exactly the keys of parameters.json, each a finite number in range."""
-
-    def keys(mapping, expected, where):
-        if not isinstance(mapping, dict) or set(mapping) != set(expected):
-            found = sorted(mapping) if isinstance(mapping, dict) else type(mapping).__name__
-            raise BenchError(f"{where} holds {found}, not {sorted(expected)}")
-
-    def number(value, where, positive=False):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{where} is not a finite number: {value!r}")
-        if positive and not value > 0:
-            raise BenchError(f"{where} is {value:g}, not positive")
-
-    keys(parameters, TOP_KEYS, "parameters")
-    for key in ("f1_hz", "f2_hz", "fin_hz", "source_ohms", "readout_cap_f"):
-        number(parameters[key], key, positive=True)
-
-    paths = parameters["paths"]
-    if not isinstance(paths, list) or len(paths) != len(PATHS):
-        raise BenchError(f"paths must be a list of {len(PATHS)} entries")
-    for k, path in enumerate(paths):
-        keys(path, PATH_KEYS, f"path {k}")
-        for key in ("input_ron_ohms", "cap_f", "output_ron_ohms"):
-            number(path[key], f"path {k} {key}", positive=True)
-        for key in ("input_phase", "output_phase"):
-            phase = path[key]
-            keys(phase, PHASE_KEYS, f"path {k} {key}")
-            number(phase["rise_s"], f"path {k} {key} rise_s")
-            number(phase["fall_s"], f"path {k} {key} fall_s")
-            number(phase["rise_time_s"], f"path {k} {key} rise_time_s", positive=True)
-            number(phase["fall_time_s"], f"path {k} {key} fall_time_s", positive=True)
-            if not phase["fall_s"] > phase["rise_s"]:
-                raise BenchError(f"path {k} {key} falls at {phase['fall_s']:g} s, not after its rise")
-
-    follower = parameters["follower"]
-    keys(follower, FOLLOWER_KEYS, "follower")
-    lists = [follower[key] for key in FOLLOWER_KEYS]
-    if not all(isinstance(values, list) for values in lists) or len({len(values) for values in lists}) != 1:
-        raise BenchError("follower: freq_hz, gain_re and gain_im must be lists of one length")
-    if len(lists[0]) < 2:
-        raise BenchError("follower: fewer than two frequencies")
-    for key, values in zip(FOLLOWER_KEYS, lists):
-        for value in values:
-            number(value, f"follower {key}", positive=key == "freq_hz")
-    if any(high <= low for low, high in zip(lists[0], lists[0][1:])):
-        raise BenchError("follower: freq_hz does not rise")
-
-
 def write_parameters(path, parameters):
-    check_parameters(parameters)
+    try:
+        Converter.from_parameters(parameters)
+    except ModelError as error:
+        raise BenchError(f"parameters: {error}") from None
     Path(path).write_text(json.dumps(parameters, indent=1, allow_nan=False) + "\n")
 
 

@@ -270,6 +270,8 @@ def garble(change):
     lambda p: p["follower"].update(freq_hz=list(reversed(p["follower"]["freq_hz"]))),
     lambda p: p.update(paths="four"),
     lambda p: p.update(f2_hz=True),
+    lambda p: p["paths"][0]["input_phase"].update(rise=0.0),
+    lambda p: p["follower"].update(freq_mhz=[]),
 ])
 def test_missing_or_garbled_parameters_fail(change):
     with pytest.raises(ModelError):

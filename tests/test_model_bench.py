@@ -14,7 +14,6 @@ from gaspath.model_bench import (
     BenchError,
     block_figures,
     capacitance,
-    check_parameters,
     gate_timing,
     printed,
     read_complex,
@@ -432,17 +431,17 @@ def garble(change):
 @pytest.mark.parametrize(
     "change, message",
     [
-        (lambda p: p.pop("readout_cap_f"), "parameters holds"),
-        (lambda p: p.update(extra=1.0), "parameters holds"),
-        (lambda p: p["paths"].pop(), "list of 4"),
-        (lambda p: p["paths"][2].pop("cap_f"), "path 2 holds"),
-        (lambda p: p["paths"][1].update(cap_f=-3.5e-12), "path 1 cap_f is -3.5e-12, not positive"),
+        (lambda p: p.pop("readout_cap_f"), "missing parameter readout_cap_f"),
+        (lambda p: p.update(extra=1.0), "unknown parameters"),
+        (lambda p: p["paths"].pop(), "3 entries, not 4"),
+        (lambda p: p["paths"][2].pop("cap_f"), "missing parameter cap_f"),
+        (lambda p: p["paths"][1].update(cap_f=-3.5e-12), "cap_f must be positive"),
         (lambda p: p["paths"][0].update(input_ron_ohms=float("nan")), "not a finite number"),
-        (lambda p: p["paths"][0].update(output_ron_ohms="50"), "not a finite number"),
+        (lambda p: p["paths"][0].update(output_ron_ohms="50"), "not of the right kind"),
         (lambda p: p["paths"][3]["output_phase"].update(fall_s=0.0), "not after its rise"),
-        (lambda p: p["paths"][3]["input_phase"].pop("rise_time_s"), "input_phase holds"),
-        (lambda p: p["follower"]["gain_im"].pop(), "one length"),
-        (lambda p: p["follower"]["freq_hz"].reverse(), "does not rise"),
+        (lambda p: p["paths"][3]["input_phase"].pop("rise_time_s"), "missing parameter rise_time_s"),
+        (lambda p: p["follower"]["gain_im"].pop(), "equal lists"),
+        (lambda p: p["follower"]["freq_hz"].reverse(), "must rise"),
         (lambda p: p["follower"]["gain_re"].__setitem__(3, float("inf")), "not a finite number"),
     ],
 )
@@ -566,7 +565,7 @@ def test_bench_fails_when_the_model_refuses(tmp_path, monkeypatch, capsys):
     assert bench(monkeypatch, tmp_path, fake_run()) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err == "model: missing parameter follower\n"
+    assert captured.err == "model: parameters: missing parameter follower\n"
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
