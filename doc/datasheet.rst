@@ -409,7 +409,7 @@ The switches measure about 46 ohm rather than the description's 40 ohm, at vgs =
 Limits
 ------
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part.
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part. The ac run's capacitance of path 0 also holds the readout node, which the on-state path keeps connected (3.94 pF against 3.76 pF at tt), which narrows the kernel a little. The model then folds slightly less and loses slightly more, and the estimate comes out about 0.04 dB higher at tt than with 3.76 pF.
 
 The follower and its current source make 51 to 60% of the on-state path's noise, and the noise figure misses the 9 dB stretch row at every corner (11.49 dB at ff_hot).
 

@@ -118,7 +118,7 @@ CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time
 | core (gp_input_core) | 10 ns transient, the four input phases | 7 s |
 | phase_gen (gp_phase_gen) | 10 ns transient, the four output phases | 7 s |
 
-CI_TIMING
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 6 min 40 s of wall time with 6 jobs on an 8-core machine shared with the sweeps (commit 19a1fab), and 15 min 45 s with `JOBS=2` pinned to two cores (commit 8a70830), with the same figures, on 2026-12-23. The converter's 16 mismatch samples take most of it, and the readout switch fault adds three converter runs.
 
 ## Use
 
