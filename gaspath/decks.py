@@ -1,5 +1,6 @@
 """Completion of the project's ngspice decks for a corner, and batch runs of them."""
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -65,3 +66,22 @@ def run(directory, name, completed):
     if failures:
         raise DeckError(f"{name}: ngspice: {failures[0]}; see {log}")
     return text
+
+
+def printed(text, names):
+    """Values that ngspice's print wrote as 'name = value', each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise DeckError(f"ngspice does not print {name}")
+        if len(found) > 1:
+            raise DeckError(f"{name} is printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise DeckError(f"{name} is not a number: {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise DeckError(f"{name} is not a finite number: {value!r}")
+        values[name] = value
+    return values

@@ -11,6 +11,7 @@ import numpy as np
 
 from gaspath.converter import MHZ, SOURCE_EMF, SOURCE_OHMS, SPURS, WANTED, ConverterError, dbc
 from gaspath.decks import DeckError, complete, run
+from gaspath.decks import printed as decks_printed
 from gaspath.model import PHASE_KEYS, Converter, ModelError
 from gaspath.netlist import NetlistError, logical_lines
 from gaspath.phases import MeasurementError, edge_times, pulses, wrap
@@ -120,19 +121,10 @@ def wire_loads(top, cell="gaspath"):
 # operating point
 
 def printed(text, names):
-    """Values that ngspice's print wrote as 'name = value', each exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if not found:
-            raise BenchError(f"the operating point does not print {name}")
-        if len(found) > 1:
-            raise BenchError(f"{name} is printed {len(found)} times")
-        try:
-            values[name] = finite(float(found[0]), name)
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {found[0]!r}") from None
-    return values
+    try:
+        return decks_printed(text, names)
+    except DeckError as error:
+        raise BenchError(str(error)) from None
 
 
 def resistance(step, current):

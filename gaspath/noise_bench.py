@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -94,28 +93,22 @@ def classify(devices, totals):
     return tests
 
 
-def node_voltages(text, nodes):
-    voltages = {}
-    for node in nodes:
-        match = re.search(rf"^\s*v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise NoiseError(f"the operating point does not print v({node})")
-        try:
-            voltages[node] = float(match.group(1))
-        except ValueError:
-            raise NoiseError(f"v({node}) is not a number: {match.group(1)!r}") from None
-    return voltages
+def printed(text, names):
+    try:
+        return decks.printed(text, names)
+    except decks.DeckError as error:
+        raise NoiseError(str(error)) from None
 
 
 def check_phases(text):
-    voltages = node_voltages(text, ("vdd", *ON, *OFF))
-    supply = voltages["vdd"]
+    voltages = printed(text, [f"v({node})" for node in ("vdd", *ON, *OFF)])
+    supply = voltages["v(vdd)"]
     for node in ON:
-        if voltages[node] < (1 - RAIL_MARGIN) * supply:
-            raise NoiseError(f"{node} is at {voltages[node]:.3g} V, not high")
+        if voltages[f"v({node})"] < (1 - RAIL_MARGIN) * supply:
+            raise NoiseError(f"{node} is at {voltages[f'v({node})']:.3g} V, not high")
     for node in OFF:
-        if voltages[node] > RAIL_MARGIN * supply:
-            raise NoiseError(f"{node} is at {voltages[node]:.3g} V, not low")
+        if voltages[f"v({node})"] > RAIL_MARGIN * supply:
+            raise NoiseError(f"{node} is at {voltages[f'v({node})']:.3g} V, not low")
 
 
 def run(directory, completed):
@@ -126,21 +119,8 @@ def run(directory, completed):
 
 
 def ac_phasor(text, node):
-    real, imaginary = (node_value(text, f"{part}({node})") for part in ("vr", "vi"))
-    return complex(real, imaginary)
-
-
-def node_value(text, name):
-    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if not match:
-        raise NoiseError(f"the ac run does not print {name}")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise NoiseError(f"{name} is not a number: {match.group(1)!r}") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"{name} is not finite")
-    return value
+    values = printed(text, [f"vr({node})", f"vi({node})"])
+    return complex(values[f"vr({node})"], values[f"vi({node})"])
 
 
 def on_state_path(text):
