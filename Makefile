@@ -95,3 +95,22 @@ sweep-width:
 
 plots:
 	$(PYTHON) -m sweeps.plots doc/tables doc/plots
+
+# the two-tone intercept and the pins at the three corners, on transistors, outside CI
+CHARACTERISATION_CORNERS := tt,ss_cold,ff_hot
+IIP3_LEVELS := -20,-14
+
+.PHONY: sweep-iip3 sweep-pins
+sweep-iip3:
+	@command="signoff sim sweeps/gaspath.toml twotone --corner $(CHARACTERISATION_CORNERS) --at level=$(IIP3_LEVELS) -j 2 --out build/sweeps/iip3"; \
+	echo "$$command"; status=0; $$command || status=$$?; \
+	$(PYTHON) -m sweeps.iip3_table build/sweeps/iip3 doc/tables/iip3.csv --corners $(CHARACTERISATION_CORNERS) \
+		--levels=$(IIP3_LEVELS) --command "$$command" || exit 1; \
+	exit $$status
+
+sweep-pins:
+	@command="signoff sim sweeps/gaspath.toml pins --corner $(CHARACTERISATION_CORNERS) -j 2 --out build/sweeps/pins"; \
+	echo "$$command"; status=0; $$command || status=$$?; \
+	$(PYTHON) -m sweeps.pins_table build/sweeps/pins doc/tables/pins.csv --corners $(CHARACTERISATION_CORNERS) \
+		--command "$$command" || exit 1; \
+	exit $$status

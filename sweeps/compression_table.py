@@ -6,34 +6,16 @@ import sys
 from pathlib import Path
 
 from gaspath.compression import CompressionError, level_name, p1db_dbm
-from sweeps.tables import TableError, provenance, write_table
+from sweeps.tables import TableError, parse_figures, provenance, write_table
 
 TARGET = "sweep-compression"
 SCRIPT = "sweeps/compression_table.py"
 BENCH = "compression"
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 GAIN = re.compile(r"gain_([mp])(\d+(?:p\d+)?)dbm_db")
 
 # the post prints six significant digits, so its 1 dB point and the one found here agree far better than this
 AGREEMENT_DB = 0.01
-
-
-def parse_figures(text, where):
-    """Figures printed as 'name = value', each name once; other lines are ignored."""
-    figures = {}
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise TableError(f"{where}:{line_number}: {name} is printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise TableError(f"{where}:{line_number}: {name} is not a number: {value!r}") from None
-    return figures
 
 
 def level_of(name):

@@ -3,11 +3,13 @@
 import csv
 import io
 import math
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 COMMENT = "#"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class TableError(Exception):
@@ -128,3 +130,55 @@ def read_table(path, text_columns=(), required=()):
             row[name] = text if name in text_columns else parse_number(text.strip(), where)
         rows.append(row)
     return Table(path, comments, columns, rows)
+
+
+def parse_figures(text, where):
+    """Figures printed as 'name = value', each name once; other lines are ignored."""
+    figures = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in figures:
+            raise TableError(f"{where}:{line_number}: {name} is printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise TableError(f"{where}:{line_number}: {name} is not a number: {value!r}") from None
+    return figures
+
+
+def post_figures(folder, names):
+    """The named figures from the post.log in a run's folder, which must hold nothing else."""
+    log = Path(folder) / "post.log"
+    if not log.is_file():
+        raise TableError(f"no {log}, so the run did not reach its post")
+    text = log.read_text()
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        if line.strip() and not FIGURE.match(line):
+            raise TableError(f"{log}:{line_number}: not a figure: {line.strip()!r}")
+    figures = parse_figures(text, log)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise TableError(f"{log}: {name} is not finite")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise TableError(f"{log}: no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def swept_runs(folder, bench, corner, parameter):
+    """Run folders of a bench at one corner, keyed by the value of the parameter that --at swept."""
+    root = Path(folder) / "spec" / bench
+    prefix = f"{corner}_{parameter}_"
+    runs = {}
+    for path in sorted(root.glob(f"{prefix}*")):
+        try:
+            value = float(path.name[len(prefix):])
+        except ValueError:
+            raise TableError(f"{path}: no value of {parameter} in the name") from None
+        if value in runs:
+            raise TableError(f"{path}: a second run at {parameter} = {value:g}")
+        runs[value] = path
+    return runs
