@@ -248,6 +248,66 @@ Minimum and maximum are over the three corners, or over the mismatch samples whe
 
 Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 7dd1d77 with uncommitted changes that did not touch the circuit).
 
+Third-order intercept
+---------------------
+
+Two tones of equal available power at 1.4375 and 1.4625 GHz leave at 462.5 and 437.5 MHz, and their third-order products at 487.5 and 412.5 MHz. Each product's input intercept is the power per tone plus half the difference between the product and the output tone that it carries squared, and the table gives the lower of the two. Levels are from a coherent FFT of 80 ns recorded after 40 ns of settling, with each tone's available power measured from the source's emf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - IIP3 at -20 dBm per tone (dBm)
+     - IIP3 at -14 dBm per tone (dBm)
+     - Product slope (dB/dB)
+     - Tone slope (dB/dB)
+   * - tt
+     - 3.28
+     - 3.39
+     - 2.925 to 2.956
+     - 0.961 to 0.965
+   * - ss_cold
+     - 2.52
+     - 2.68
+     - 2.902 to 2.930
+     - 0.955 to 0.961
+   * - ff_hot
+     - 4.51
+     - 4.55
+     - 2.955 to 2.976
+     - 0.968 to 0.971
+
+The figures are from ``make sweep-iip3`` at commit 753623e (doc/tables/iip3.csv). The slopes are taken between the two levels, for both products and both tones. The tones' gain is 0.17 to 0.27 dB lower at -14 dBm per tone than at -20 dBm, so the intercept from the higher level is 0.04 to 0.16 dB above the one from the lower.
+
+Pin characteristics
+-------------------
+
+The ibias pin's compliance is the voltage left at the pin for the external sink while it draws 100 uA, with both clock groups running. A clock pin's input capacitance is the charge that it draws over one swing of the converter bench's driver (rail to rail, 40 ps from 10 to 90 % behind 100 ohm), divided by the supply. It is averaged over the whole periods of a 10 ns record after 10 ns of settling, and the rising and falling swings agree within 0.02 fF. The table gives the range over the four pins of each clock pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - ibias pin voltage (V)
+     - clk1_ip, clk1_in, clk1_qp, clk1_qn (fF)
+     - clk2_ip, clk2_in, clk2_qp, clk2_qn (fF)
+   * - tt
+     - 0.575
+     - 68.22 to 68.25
+     - 67.93 to 67.97
+   * - ss_cold
+     - 0.387
+     - 64.40 to 64.46
+     - 64.10 to 64.13
+   * - ff_hot
+     - 0.783
+     - 71.79 to 71.82
+     - 71.57 to 71.62
+
+The figures are from ``make sweep-pins`` at commit 53e4dea (doc/tables/pins.csv). The ibias pin sits at the supply less the source-gate voltage of the mirror's diode-connected reference, so the compliance is least at ss_cold, with the lowest supply and the highest threshold.
+
 Model
 -----
 
