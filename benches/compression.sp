@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 
 * the post needs a record for every level listed here
-set levels = ( -26 -16 -12 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 )
+set levels = ( -26 -16 -12 -10 -8 -6 -5 -4 -3 -2 -1 0 1 2 3 )
 echo $levels > levels.txt
 
 * 10 ns of settling, then 20 ns recorded, so 450 MHz falls on a 50 MHz bin

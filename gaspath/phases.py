@@ -222,9 +222,34 @@ def measure_group(path, vdd, prefix, start=SETTLE):
     return figures
 
 
+def parse(arguments):
+    """An optional group and an optional --settle SECONDS, in any order."""
+    group, start = None, SETTLE
+    words = list(arguments)
+    while words:
+        word = words.pop(0)
+        if word == "--settle":
+            if not words:
+                raise ValueError("--settle needs a time in seconds")
+            text = words.pop(0)
+            try:
+                start = float(text)
+            except ValueError:
+                raise ValueError(f"--settle is not a number: {text!r}") from None
+            if not 0 < start < 1e-6:
+                raise ValueError(f"--settle of {text} s is not a settling time")
+        elif word in GROUPS and group is None:
+            group = word
+        else:
+            raise ValueError(f"the optional arguments are a group, {' or '.join(GROUPS)}, and --settle SECONDS")
+    return group, start
+
+
 def main(arguments=()):
-    if len(arguments) > 1 or (arguments and arguments[0] not in GROUPS):
-        print(f"phases: the one optional argument is a group, {' or '.join(GROUPS)}", file=sys.stderr)
+    try:
+        group, start = parse(arguments)
+    except ValueError as error:
+        print(f"phases: {error}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     supply = os.environ.get("SIGNOFF_VDD")
@@ -238,10 +263,10 @@ def main(arguments=()):
         return 2
 
     try:
-        if arguments:
-            figures = measure_group(Path(folder) / WAVES, vdd, arguments[0])
+        if group:
+            figures = measure_group(Path(folder) / WAVES, vdd, group, start)
         else:
-            figures = measure(Path(folder) / WAVES, vdd)
+            figures = measure(Path(folder) / WAVES, vdd, start)
     except (WaveformError, MeasurementError) as error:
         print(f"phases: {error}", file=sys.stderr)
         return 1

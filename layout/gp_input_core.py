@@ -551,6 +551,7 @@ def clock_receiver(layout, name, tracks, filename="gp_phase_gen.spice"):
 # gp_phase_gen
 
 SLICE_GAP = 0.4        # between stacked slices (ptap to the nwell below)
+SLICE_PITCH_MIN = 18.24  # phase outputs' spacing that the gate wires' folds need
 SLICE_ORDER = [0, 1, 3, 2]   # slices from the bottom: every clock's two taps lie two pitches
 #                              or one pitch apart, and each receiver's two outputs split at
 #                              heights symmetric about the column's centre
@@ -598,7 +599,9 @@ def phase_gen(layout):
     sl = phase_slice(layout)
     receiver = clock_receiver(layout, "gp_clock_receiver", (0, 1, 3, 2))
     rx = {"xri": receiver, "xrq": receiver}
-    pitch = snap(round((sl.height + SLICE_GAP) / 0.01) * 0.01)
+    # a pitch of whole 0.02 um steps puts the i and q splits, 1.5 pitches apart, on the grid;
+    # the least pitch keeps the phase outputs as far apart as the gate wires' folds need
+    pitch = snap(math.ceil(max(sl.height + SLICE_GAP, SLICE_PITCH_MIN) / 0.02 - 1e-6) * 0.02)
     ya, yb = sl.pins["a"], sl.pins["b"]
     centre = (ya + yb) / 2
 
@@ -621,7 +624,10 @@ def phase_gen(layout):
 
     # receivers, xrq below the column's centre and xri above it
     y_low = snap(1.5 * pitch + centre - RECEIVER_GAP / 2 - r_h + RECEIVER_LIFT)
-    origin = {"xrq": (x_rx, y_low), "xri": (x_rx, snap(y_low + r_h + RECEIVER_GAP))}
+    # the receivers' offset is kept on the 0.01 um grid, as the slice pitch is, so the i and q
+    # pairs' met2 can be matched by a fold of whole grid steps
+    step = math.ceil((r_h + RECEIVER_GAP) / 0.01 - 1e-6) * 0.01
+    origin = {"xrq": (x_rx, y_low), "xri": (x_rx, snap(y_low + step))}
     for name in ("xrq", "xri"):
         top.insert(db.DCellInstArray(receiver.cell.cell_index(), db.DTrans(db.DVector(*origin[name]))))
 

@@ -14,10 +14,10 @@ xout path0 path1 path2 path3 ph2_0 ph2_3 ph2_2 ph2_1 readout vcm vss gp_output_s
 xbuf readout out ibias vdd vss gp_output_buffer
 
 * wire loads
-cwo0 ph2_0 vss 8f
-cwo1 ph2_1 vss 8f
-cwo2 ph2_2 vss 8f
-cwo3 ph2_3 vss 8f
+cwo0 ph2_0 vss 10f
+cwo1 ph2_1 vss 10f
+cwo2 ph2_2 vss 10f
+cwo3 ph2_3 vss 10f
 cwpath0 path0 vss 10f
 cwpath1 path1 vss 10f
 cwpath2 path2 vss 10f

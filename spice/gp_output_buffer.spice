@@ -2,14 +2,14 @@
 .subckt gp_output_buffer readout out ibias vdd vss
 
 * follower, body tied to its source in its own n-well
-* 1.18 mA, because 1 mA slews into 2 pF at -6 dBm; the least in whole mirror fingers that keeps the
-* input 1 dB point at -5 dBm or better at ss_cold. 240 um keeps the overdrive that 200 um had at 1 mA
-xfol vss readout out out sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=13.92 ps=24.5
+* 720 um at 2.2 mA gives about 22 mS at ff_hot in moderate inversion, for the output side's noise;
+* its gate-drain overlap (about 60 fF) is not bootstrapped and keeps the readout node within 0.25 pF
+xfol vss readout out out sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=144 ad=104.4 as=105.85 pd=41.76 ps=52.34
 
 * current source mirrored from the 100 uA reference in 6 um fingers
-* 25 fingers against 2 give 1.18 mA at tt, because the diode sits at 0.45 V more drain-source voltage than the source
-* l = 0.35 for output resistance. Its 0.25 V saturation voltage at ss_cold stays under the 0.33 V left at the top of the -6 dBm swing
-xcs out bias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.35 nf=25 ad=22.62 as=22.62 pd=13.54 ps=13.54
+* 47 fingers against 2 give about 2.2 mA at tt, because the diode sits at 0.45 V more drain-source voltage than the source
+* l = 0.35 for output resistance, at the overdrive of the 1.2 mA source before it, which the headroom at ss_cold allows
+xcs out bias vdd vdd sky130_fd_pr__pfet_01v8 w=282 l=0.35 nf=47 ad=41.76 as=41.76 pd=25.0 ps=25.0
 xref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * mirror gate filter
@@ -18,7 +18,7 @@ xrf ibias bias vss sky130_fd_pr__res_high_po w=0.35 l=107
 xcf bias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
-* out also carries the follower's n-well, about 36 fF to the substrate at 240 um
-cwout out vss 56f
-cwbias bias vss 5f
+* out also carries the follower's n-well, about 105 fF to the substrate at 720 um
+cwout out vss 125f
+cwbias bias vss 8f
 .ends gp_output_buffer

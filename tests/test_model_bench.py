@@ -121,7 +121,7 @@ def test_garbled_spice_number_fails():
 def test_top_wire_loads():
     loads = wire_loads(TOP)
     assert [loads[f"path{k}"] for k in range(4)] == pytest.approx([10e-15] * 4, rel=1e-12, abs=0)
-    assert loads["ph2_1"] == pytest.approx(8e-15, rel=1e-12, abs=0)
+    assert loads["ph2_1"] == pytest.approx(10e-15, rel=1e-12, abs=0)
     assert "readout" not in loads
     assert "vss" not in loads
 

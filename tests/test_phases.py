@@ -258,3 +258,36 @@ def test_one_group_needs_its_columns(tmp_path, monkeypatch, capsys):
     assert "no column v(xdut.ph2_0)" in capsys.readouterr().err
     assert run_main(monkeypatch, tmp_path, arguments=["both"]) == 2
     assert capsys.readouterr().out == ""
+
+
+def test_settle_leaves_out_the_early_pulses(tmp_path, monkeypatch, capsys):
+    # the first pulses of ph1 are 0.3% wide, the later ones exact; a gate bump sits before 5 ns
+    waves, _ = bench_waves()
+    time = waves["time"]
+    early = periodic(T_IN / 4 + 55 * PS, T_IN, stop=5e-9)
+    late = [t for t in periodic(T_IN / 4 + 55 * PS, T_IN) if t > 5e-9]
+    ends = [t + T_IN / 4 + 0.003 * T_IN for t in early] + [t + T_IN / 4 for t in late]
+    waves["v(xdut.xcore.ph1)"] = square(time, early + late, ends)
+    high = np.nonzero((time > 3e-9) & (time < 5e-9) & (waves["v(xdut.ph2_0)"] == VDD))[0][3]
+    waves["v(xdut.ph2_0)"][high] = 2.2
+    write(tmp_path / "phases.txt", waves)
+
+    assert run_main(monkeypatch, tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert 0.1 < float(printed["in1_width_error_pct"]) < 0.3
+    assert float(printed["gate_max_v"]) == pytest.approx(2.2)
+
+    assert run_main(monkeypatch, tmp_path, arguments=["--settle", "5.2e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["in1_width_error_pct"]) == pytest.approx(0, abs=1e-4)
+    assert float(printed["gate_max_v"]) == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("arguments", [["--settle"], ["--settle", "8ns"], ["--settle", "-1e-9"], ["--settle", "2"], ["in", "out"]])
+def test_garbled_settle_fails(tmp_path, monkeypatch, capsys, arguments):
+    waves, _ = bench_waves()
+    write(tmp_path / "phases.txt", waves)
+    assert run_main(monkeypatch, tmp_path, arguments=arguments) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "phases:" in captured.err
