@@ -25,6 +25,14 @@ v2qn clk2_qn 0 {vdd}
 xdut rf clk1_ip clk1_in clk1_qp clk1_qn clk2_ip clk2_in clk2_qp clk2_qn vcm ibias out vdd vss gaspath
 cload out 0 2p
 
+* a second readout with every switch off, for the capacitance that the model shares with each path.
+* It meets the bench only at ideal sources, so it adds no noise at out
+xroff vcm vcm vcm vcm vss vss vss vss ro vcm vss gp_output_switches
+xrobuf ro roout roibias vdd vss gp_output_buffer
+croload roout 0 2p
+iroref roibias 0 100u
+vro ro 0 dc {vcm} ac 1
+
 * KLU gives wrong .noise results in this ngspice build
 .options sparse
 
@@ -39,5 +47,9 @@ print vr(rf) vi(rf) vr(xdut.path0) vi(xdut.path0)
 noise v(out) vsig lin 1 50meg 50meg 1
 setplot noise1
 print all
+* the second readout at the output tone, where the model bench takes it too. It runs last, because
+* ngspice numbers the noise plot after the ac plots before it
+ac lin 1 450meg 450meg
+print vr(ro) vi(ro) real(i(vro)) imag(i(vro))
 .endc
 .end

@@ -12,6 +12,7 @@ A pair (n, m) carries an input tone at f through harmonic n of the input commuta
 f + n f1, and through harmonic m of the output commutator to f + n f1 - m f2. The output commutator
 reads the paths in the reverse order, so counting its harmonics against the input's makes the
 paper's rule hold as written: with matched phases, only pairs with n + m a multiple of 4 survive.
+Every pair also carries the charge that each read shares between the readout node and its path.
 """
 
 import math
@@ -100,6 +101,34 @@ def kernel(frequency, duty, resistance, capacitance):
     return 1 / (1 + 1j * np.asarray(frequency) / corner)
 
 
+def charge_sharing(frequency, path, share, read, decay=0.0, kept=0.0):
+    """Gain on an output tone at frequency, from paths at path (Hz), of the charge that each read shares.
+
+    A read joins its path capacitor C to the readout node Cro, which still holds the previous path's
+    value, so the read starts with the error
+
+        e_k = a (r e_{k-1} - s_k) + (1 - a) q e_{k-4},    a = Cro / (C + Cro)
+
+    where s_k is the step from the previous path's value to this one's, r = exp(-decay T_r) is what the
+    refresh through Rs + Ron leaves of an error at the end of its read of T_r, and q (kept) what it
+    leaves when the path is read again. A tone steps by z = exp(j 2 pi f T_r) from read to read, and
+    against the ideal read's window the step s_k is j 2 pi (f - f_p) T_r, so
+
+        H = 1 - j 2 pi (f - f_p) T_r a E / (1 - a r / z - (1 - a) q / z^4)
+
+    with E = (1 - exp(-u)) / u, u = (decay + j 2 pi f) T_r, the error's weight over the read. Held
+    paths (f_p = 0) without refresh give H = (1 - a) / (1 - a / z).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    back = np.exp(-2j * np.pi * frequency * read)
+    exponent = (decay + 2j * np.pi * frequency) * read
+    flat = exponent == 0
+    weight = np.where(flat, 1.0, -np.expm1(-exponent) / np.where(flat, 1.0, exponent))
+    left = math.exp(-decay * read)
+    recursion = 1 - share * left * back - (1 - share) * kept * back ** 4
+    return 1 - 2j * np.pi * (frequency - np.asarray(path)) * read * share * weight / recursion
+
+
 def settled(phases, settling, period):
     """Readout phases as the follower gate sees them.
 
@@ -172,8 +201,9 @@ class Converter:
         return model
 
     @classmethod
-    def matched(cls, f1, f2, fin, source, ron, capacitance):
-        """Equal paths with sharp, exactly tiled 25 % phases and an ideal readout.
+    def matched(cls, f1, f2, fin, source, ron, capacitance, readout_capacitance):
+        """Equal paths with sharp, exactly tiled 25 % phases, and a readout of its own capacitance that
+        settles at once and drives an ideal follower.
 
         Sharp phases fold the most noise, because a trapezoid of the same half-height duration has less
         power in its high harmonics."""
@@ -186,7 +216,7 @@ class Converter:
         return cls(f1=f1, f2=f2, fin=fin, source=source, input_ron=(ron,) * PATHS,
                    capacitance=(capacitance,) * PATHS, input_phases=tiled(1 / f1, range(PATHS)),
                    output_ron=(sharp,) * PATHS, output_phases=tiled(1 / f2, [(-k) % PATHS for k in range(PATHS)]),
-                   readout_capacitance=sharp, follower=Follower(frequency, (1.0, 1.0)))
+                   readout_capacitance=readout_capacitance, follower=Follower(frequency, (1.0, 1.0)))
 
     # commutators
 
@@ -202,6 +232,27 @@ class Converter:
         settling = [ron * self.readout_capacitance for ron in self.output_ron]
         phases = settled(self.output_phases, settling, period)
         return np.array([fourier_coefficients(phase, period, -np.asarray(harmonics)) for phase in phases])
+
+    @property
+    def share(self):
+        """a = Cro / (C + Cro), with the paths' mean capacitance."""
+        return self.readout_capacitance / (float(np.mean(self.capacitance)) + self.readout_capacitance)
+
+    def sharing(self, frequency, path):
+        """charge_sharing with the paths' mean values, on the paths' baseband (|f_p| up to f1 / 2) alone.
+
+        The refresh runs at the input phases' mean duty through Rs + Ron, into C + Cro while the path is
+        read and into C alone over the other reads. Path content above the baseband is the ripple of the
+        input phases, whose value at a read's start the single-pole kernel does not give, so sharing it
+        would raise the matched converter's own tones several dB above what ideal switches show."""
+        read = 1 / (PATHS * self.f2)
+        capacitance = float(np.mean(self.capacitance))
+        resistance = self.source + float(np.mean(self.input_ron))
+        duty = float(np.mean([phase.duration for phase in self.input_phases])) * self.f1
+        decay = duty / (resistance * (capacitance + self.readout_capacitance))
+        kept = math.exp(-decay * read - duty / (resistance * capacitance) * (PATHS - 1) * read)
+        held = np.abs(path) <= self.f1 / 2
+        return np.where(held, charge_sharing(frequency, path, self.share, read, decay, kept), 1.0)
 
     def kernels(self, frequency):
         """Each path's low-pass at the path frequencies given (rows: paths)."""
@@ -231,7 +282,7 @@ class Converter:
         d = self.output_coefficients(outputs)
         low_pass = self.kernels(path)
         transfer = sum(a[k][:, None] * low_pass[k] * d[k][None, :] for k in range(PATHS))
-        return n, m, source, reached, transfer
+        return n, m, source, reached, transfer * self.sharing(reached, path)
 
     def phasors(self, fin=None):
         """Output phasors at positive frequencies, per unit of the emf's phasor at +fin."""
@@ -274,6 +325,11 @@ class Converter:
         """Conversion gain to the wanted tone, f1 + f2 - fin, over the available source voltage."""
         return _decibels(self.tone(self.wanted(fin), fin))
 
+    def sharing_db(self, fin=None):
+        """What the readout's charge sharing does to the wanted tone, in dB."""
+        fin = self.fin if fin is None else fin
+        return _decibels(float(abs(self.sharing(fin - self.f1 - self.f2, fin - self.f1))))
+
     def classes(self, fin=None):
         """The converter bench's tone classes by frequency: spurs, even tones and ideal harmonics."""
         b, f2 = self.baseband(fin), self.f2
@@ -313,10 +369,12 @@ class Converter:
 
     def conversion_loss(self, fin=None, path=0):
         """Power gain of the on-state path, at the baseband from the emf to the readout, over the converter's
-        to the readout; it refers the noise of the readout side from an on-state .noise run to the input."""
+        to the readout; it refers the noise of the readout side from an on-state .noise run to the input.
+        In the on state the readout stays joined to the path, so their capacitances add."""
         fin = self.fin if fin is None else fin
         b = self.baseband(fin)
-        static = abs(kernel(b, 1.0, self.source + self.input_ron[path], self.capacitance[path])) ** 2
+        joined = self.capacitance[path] + self.readout_capacitance
+        static = abs(kernel(b, 1.0, self.source + self.input_ron[path], joined)) ** 2
         converter = self.tone(self.wanted(fin), fin) / 2 / abs(self.follower(self.wanted(fin)))
         return float(static / converter ** 2)
 

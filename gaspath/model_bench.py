@@ -381,6 +381,8 @@ def comparison(parameters, transistor_gain, transistor_spurs):
         "gain_error_db": abs(gain - transistor_gain),
         "model_spur_dbc": worst(spurs)[1],
         "transistor_spur_dbc": worst(transistor_spurs)[1],
+        "readout_share": model.share,
+        "sharing_db": model.sharing_db(),
     }
 
 

@@ -5,9 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from gaspath.netlist import NetlistError, flatten, owner
-from gaspath import decks
+from gaspath import decks, model_bench
 from gaspath.model import Converter, ModelError
+from gaspath.netlist import NetlistError, flatten, owner
 from gaspath.noise import (NoiseError, converter_noise_factor, decibels, device_totals, group_shares, noise_factor,
                            read_densities)
 from gaspath.worst import print_figures
@@ -28,6 +28,9 @@ PATHS = [f"xdut.path{k}" for k in range(4)]
 F1, F2, FIN = 1.5e9, 0.4e9, 1.45e9
 BASEBAND = 50e6
 SOURCE_OHMS = 50.0
+
+# the second readout's ac run, at the output tone
+READOUT_FREQUENCY = 450e6
 
 
 def cm_resistor(device):
@@ -136,7 +139,18 @@ def on_state_path(text):
     return ron, capacitance
 
 
-def figures(text, temperature_c, devices):
+def readout_capacitance(text, loads):
+    """Capacitance of the second readout from its ac phasor and source current, with the top's wire load."""
+    values = printed(text, ["vr(ro)", "vi(ro)", "real(i(vro))", "imag(i(vro))"])
+    voltage = complex(values["vr(ro)"], values["vi(ro)"])
+    current = complex(values["real(i(vro))"], values["imag(i(vro))"])
+    try:
+        return model_bench.capacitance(READOUT_FREQUENCY, current, voltage) + loads.get("readout", 0.0)
+    except model_bench.BenchError as error:
+        raise NoiseError(f"readout: {error}") from None
+
+
+def figures(text, temperature_c, devices, loads):
     check_phases(text)
     densities = read_densities(text)
     totals = device_totals(densities)
@@ -144,9 +158,13 @@ def figures(text, temperature_c, devices):
         raise NoiseError("the noise output holds no contribution of the source resistor rsrc")
     tests = classify(devices, totals)
 
-    ron, capacitance = on_state_path(text)
+    # the on-state path carries the readout, which the model keeps apart to share it at each read
+    ron, joined = on_state_path(text)
+    readout = readout_capacitance(text, loads)
+    if not readout < joined:
+        raise NoiseError(f"the readout's {readout:g} F is not less than the on-state path's {joined:g} F")
     try:
-        model = Converter.matched(F1, F2, FIN, SOURCE_OHMS, ron, capacitance)
+        model = Converter.matched(F1, F2, FIN, SOURCE_OHMS, ron, joined - readout, readout)
         folding, loss = model.folding(), model.conversion_loss()
     except ModelError as error:
         raise NoiseError(f"model: {error}") from None
@@ -162,7 +180,9 @@ def figures(text, temperature_c, devices):
         "folding_db": decibels(folding),
         "conversion_loss_db": decibels(loss),
         "path_ron_ohms": ron,
-        "path_cap_pf": capacitance * 1e12,
+        "path_cap_pf": joined * 1e12,
+        "readout_cap_ff": readout * 1e15,
+        "readout_share": model.share,
     }
     for label, share in group_shares(totals, tests).items():
         result[f"{label}_pct"] = share
@@ -174,16 +194,18 @@ def main():
         directory = Path(environment("SIGNOFF_DIR"))
         temperature = float(environment("SIGNOFF_TEMP"))
         netlist = Path(environment("SIGNOFF_NETLIST"))
-        completed = complete(read(DECK), read(TOP), environment("SIGNOFF_HEADER"), netlist)
+        top = read(TOP)
+        completed = complete(read(DECK), top, environment("SIGNOFF_HEADER"), netlist)
         devices = circuit(completed, read(netlist))
-        result = figures(run(directory, completed), temperature, devices)
-    except (NoiseError, OSError, ValueError) as error:
+        loads = model_bench.wire_loads(top)
+        result = figures(run(directory, completed), temperature, devices, loads)
+    except (NoiseError, model_bench.BenchError, OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print_figures(result)
     print("The noise figure is an estimate from .noise of the on-state path. The model adds the folding of the source "
           "and input switches over the clock harmonics and refers the rest through the conversion gain, with matched "
-          "sharp phases and the corner's Ron and C of path 0.")
+          "sharp phases, the corner's Ron and C of path 0, and the readout's charge sharing.")
     return 0
 
 

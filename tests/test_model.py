@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from gaspath.model import Converter, Follower, ModelError, Phase, fourier_coefficients, kernel
+from gaspath.model import Converter, Follower, ModelError, Phase, charge_sharing, fourier_coefficients, kernel
 
 F1, F2 = 1.5e9, 0.4e9
 T1, T2 = 1 / F1, 1 / F2
@@ -203,6 +203,107 @@ def test_readout_settling_delays_its_window():
     wanted = matched.phasors()[F2 + F1 - OFF_GRID]
     change = abs(slow.phasors()[image] - matched.phasors()[image]) / abs(wanted)
     assert change == pytest.approx(math.pi / 2 * delay, rel=0.05)
+
+
+# readout charge sharing
+
+# the wanted tone at 450 MHz turns by 360 x 450 MHz x T2 / 4 = 101.25 degrees from one read to the next,
+# since the four paths are read in turn every quarter of the 0.4 GHz period
+READ = T2 / 4
+STEP = math.radians(360 * 450e6 * READ)
+
+
+def ideal_switches(readout_capacitance, output=450e6, capacitance=3.5e-12, resistance=96.0, fin=1.45e9):
+    """Output phasor of ideal switches with sharp, tiled phases and a cosine source, solved exactly
+    between clock edges: each path charges through the resistance while sampled, into C + Cro while it
+    is read, and every read starts by sharing charge with the readout."""
+    unit = T2 / 60
+    total = 0j
+    for sign in (1, -1):
+        drive, turn = sign * 2 * math.pi * fin, 2 * math.pi * output
+        paths, held = [0j] * 4, 0j
+
+        def across(rate):
+            return (cmath.exp(rate * unit) - 1) / rate
+
+        # input phases last 4 units and reads 15; the last 20 ns of 60 are recorded
+        for step in range(24 * 60):
+            start = step * unit
+            sampled, read = (step // 4) % 4, (-(step // 15)) % 4
+            if step % 15 == 0:
+                joined = (capacitance * paths[read] + readout_capacitance * held) / (capacitance + readout_capacitance)
+                paths[read] = held = joined
+            tau = resistance * (capacitance + (readout_capacitance if sampled == read else 0.0))
+            forced = 1 / (1 + 1j * drive * tau)
+            transient = paths[sampled] - forced * cmath.exp(1j * drive * start)
+            if step >= 24 * 40:
+                late = cmath.exp(-1j * turn * start)
+                if sampled == read:
+                    total += late * (forced * cmath.exp(1j * drive * start) * across(1j * (drive - turn))
+                                     + transient * across(-1 / tau - 1j * turn))
+                else:
+                    total += late * paths[read] * across(-1j * turn)
+            paths[sampled] = forced * cmath.exp(1j * drive * (start + unit)) + transient * math.exp(-unit / tau)
+            held = paths[read]
+    return total
+
+
+def shared(share, capacitance=3.5e-12):
+    return share * capacitance / (1 - share)
+
+
+def test_sharing_of_a_tenth_before_refresh_costs_1_12_db_at_450_mhz():
+    # held paths and no refresh: (1 - a) / (1 - a e^(-j 101.25 deg))
+    gain = charge_sharing(450e6, 0.0, 0.1, READ)
+    expected = 0.9 / abs(1 - 0.1 * cmath.exp(-1j * STEP))
+    assert decibels(abs(gain)) == pytest.approx(decibels(expected), abs=1e-9)
+    assert decibels(abs(gain)) == pytest.approx(-1.12, abs=0.005)
+
+    # the readout still holds the previous, earlier value, so the tone lags
+    assert math.degrees(cmath.phase(gain)) == pytest.approx(-5.50, abs=0.01)
+
+
+def test_sharing_doubles_its_step_with_the_share_before_refresh():
+    # for small a the loss is about 8.69 a (1 - cos 101.25 deg) dB, linear in a
+    small, double = (decibels(abs(charge_sharing(450e6, 0.0, share, READ))) for share in (0.01, 0.02))
+    assert double / small == pytest.approx(2.0, rel=0.02)
+
+
+def test_no_share_leaves_the_model_as_it_was():
+    assert np.all(charge_sharing(np.array([50e6, 450e6, 1.15e9]), np.array([-50e6, 50e6, 0.0]), 0.0, READ,
+                                 1e9, 0.2) == 1.0)
+    model = converter(readout_capacitance=0.0, rise=EDGE, fall=EDGE)
+    n, m, source, reached, transfer = model.pairs(1.45e9)
+    inputs, outputs = n[:, 0], m[0, :]
+    a, d = model.input_coefficients(inputs), model.output_coefficients(outputs)
+    low_pass = model.kernels(source + n * F1)
+    assert np.array_equal(transfer, sum(a[k][:, None] * low_pass[k] * d[k][None, :] for k in range(4)))
+
+
+def test_share_is_the_readout_over_the_joined_capacitance():
+    assert converter(readout_capacitance=shared(0.1)).share == pytest.approx(0.1, rel=1e-12)
+
+
+@pytest.mark.parametrize("share, tolerance", [(0.1, 0.06), (0.033, 0.02)])
+def test_sharing_with_refresh_matches_ideal_switches(share, tolerance):
+    # the switches' model also has the readout loading its path through each read, about 0.05 dB at a = 0.1,
+    # which the model leaves out
+    ratio = ideal_switches(shared(share)) / ideal_switches(0.0)
+    model = Converter.matched(F1, F2, 1.45e9, 50.0, 46.0, 3.5e-12, shared(share))
+    alone = Converter.matched(F1, F2, 1.45e9, 50.0, 46.0, 3.5e-12, 0.0)
+    modelled = model.phasors()[450e6] / alone.phasors()[450e6]
+    assert decibels(abs(modelled)) == pytest.approx(decibels(abs(ratio)), abs=tolerance)
+    assert math.degrees(cmath.phase(modelled)) == pytest.approx(math.degrees(cmath.phase(ratio)), abs=1.0)
+    assert model.sharing_db() == pytest.approx(decibels(abs(modelled)), abs=0.01)
+
+
+def test_sharing_leaves_the_ripple_of_the_paths_alone():
+    # the matched converter's own 50 MHz product comes from the paths' ripple; ideal switches show it
+    # moving by 1.4 dB at a = 0.1, and sharing the ripple's steps as well would put it 13 dB above theirs
+    model = Converter.matched(F1, F2, 1.45e9, 50.0, 46.0, 3.5e-12, shared(0.1))
+    level = decibels(model.tones()[50e6] / model.tones()[450e6])
+    reference = decibels(abs(ideal_switches(shared(0.1), output=50e6) / ideal_switches(shared(0.1))))
+    assert level == pytest.approx(reference, abs=2.0)
 
 
 # noise

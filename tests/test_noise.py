@@ -13,7 +13,7 @@ from gaspath.noise import (
     noise_factor,
     read_densities,
 )
-from gaspath.noise_bench import DECK, TOP, TOP_INCLUDE, circuit, classify, complete, figures
+from gaspath.noise_bench import DECK, GROUPS, TOP, TOP_INCLUDE, circuit, classify, complete, figures
 
 BOLTZMANN = 1.380649e-23
 
@@ -174,7 +174,7 @@ v(xdut.ph2_2) = 1e-7
 v(xdut.ph2_3) = 1e-7
 """
 
-RON, CAP = 40.0, 3.5e-12
+RON, CAP, READOUT = 40.0, 3.5e-12, 0.125e-12
 
 
 def ac_lines(ron=RON, capacitance=CAP):
@@ -186,14 +186,24 @@ def ac_lines(ron=RON, capacitance=CAP):
             f"vr(xdut.path0) = {path.real:.12e}\nvi(xdut.path0) = {path.imag:.12e}\n")
 
 
+def readout_lines(capacitance=READOUT):
+    # the second readout driven by 1 V at 450 MHz, whose source carries -j omega C into the circuit
+    current = -2j * math.pi * 450e6 * capacitance
+    return f"vr(ro) = 1.0\nvi(ro) = 0.0\nreal(i(vro)) = {current.real:.12e}\nimag(i(vro)) = {current.imag:.12e}\n"
+
+
 def test_bench_figures_at_290_k():
-    result = figures(PHASES + ac_lines() + OUTPUT, 290 - 273.15, bench_devices())
+    result = figures(PHASES + ac_lines() + readout_lines() + OUTPUT, 290 - 273.15, bench_devices(), {})
     assert result["path_ron_ohms"] == pytest.approx(RON, rel=1e-6)
     assert result["path_cap_pf"] == pytest.approx(CAP * 1e12, rel=1e-6)
+    assert result["readout_cap_ff"] == pytest.approx(READOUT * 1e15, rel=1e-6)
+
+    # the on-state path holds the readout, so the share is the readout over the whole on-state capacitance
+    assert result["readout_share"] == pytest.approx(READOUT / CAP, rel=1e-6)
 
     # total 4 times the source: F = 1 + 3 before folding
     assert result["path_nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-9)
-    model = Converter.matched(1.5e9, 0.4e9, 1.45e9, 50.0, RON, CAP)
+    model = Converter.matched(1.5e9, 0.4e9, 1.45e9, 50.0, RON, CAP - READOUT, READOUT)
     folding, loss = model.folding(), model.conversion_loss()
     assert result["folding_db"] == pytest.approx(10 * math.log10(folding), abs=1e-6)
 
@@ -202,25 +212,49 @@ def test_bench_figures_at_290_k():
     assert result["nf_db"] == pytest.approx(10 * math.log10(expected), abs=1e-6)
 
 
+def test_charge_sharing_raises_the_referred_output_noise():
+    # the sharing takes about 0.3 dB off the converter's gain at a = 0.036, so the output side weighs more
+    shared = Converter.matched(1.5e9, 0.4e9, 1.45e9, 50.0, RON, CAP - READOUT, READOUT).conversion_loss()
+    alone = Converter.matched(1.5e9, 0.4e9, 1.45e9, 50.0, RON, CAP - READOUT, 0.0).conversion_loss()
+    assert 10 * math.log10(shared / alone) == pytest.approx(0.3, abs=0.05)
+
+
+def test_top_wire_load_adds_to_the_readout():
+    result = figures(PHASES + ac_lines() + readout_lines() + OUTPUT, 27, bench_devices(), {"readout": 10e-15})
+    assert result["readout_cap_ff"] == pytest.approx(READOUT * 1e15 + 10, rel=1e-6)
+
+
 @pytest.mark.parametrize("lines, message", [
     ("", "does not print vr\\(rf\\)"),
     (ac_lines().replace("vi(xdut.path0) = ", "vi(xdut.path0) = x"), "not a number"),
     (ac_lines(capacitance=-CAP), "reads as"),
+    (ac_lines(), "does not print vr\\(ro\\)"),
+    (ac_lines() + readout_lines().replace("imag(i(vro)) = ", "imag(i(vro)) = q"), "not a number"),
+    (ac_lines() + readout_lines(-READOUT), "not positive"),
+    (ac_lines() + readout_lines(CAP), "not less than"),
 ])
 def test_bench_refuses_a_missing_or_garbled_ac_run(lines, message):
     with pytest.raises(NoiseError, match=message):
-        figures(PHASES + lines + OUTPUT, 27, bench_devices())
+        figures(PHASES + lines + OUTPUT, 27, bench_devices(), {})
+
+
+def test_second_readout_belongs_to_no_group():
+    devices = bench_devices()
+    copies = [device for device in devices if device.path.split(".")[0] in ("xroff", "xrobuf")]
+    assert len(copies) == 10
+    for label, belongs in GROUPS.items():
+        assert not any(belongs(device) for device in copies), label
 
 
 def test_bench_refuses_a_phase_left_off():
     with pytest.raises(NoiseError, match="ph2_0 is at"):
         figures(PHASES.replace("v(xdut.ph2_0) = 1.79", "v(xdut.ph2_0) = 0.9") + ac_lines() + OUTPUT, 27,
-                bench_devices())
+                bench_devices(), {})
     with pytest.raises(NoiseError, match="ph3 is at"):
         figures(PHASES.replace("v(xdut.xcore.ph3) = 1e-7", "v(xdut.xcore.ph3) = 1.8") + ac_lines() + OUTPUT, 27,
-                bench_devices())
+                bench_devices(), {})
     with pytest.raises(NoiseError, match="does not print"):
-        figures(OUTPUT, 27, bench_devices())
+        figures(OUTPUT, 27, bench_devices(), {})
 
 
 @pytest.mark.parametrize(
@@ -248,7 +282,7 @@ def test_output_without_devices_fails():
 def test_bench_needs_the_source():
     text = PHASES + OUTPUT.replace("onoise_rsrc", "onoise_rload")
     with pytest.raises(NoiseError, match="rsrc"):
-        figures(text, 27, bench_devices())
+        figures(text, 27, bench_devices(), {})
 
 
 def test_missing_run_prints_no_figure(monkeypatch, capsys):
