@@ -20,6 +20,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from gaspath.plan import TonePlan
+
 PATHS = 4
 
 # a linear ramp spends 80 % of its time between 10 and 90 %
@@ -332,12 +334,8 @@ class Converter:
 
     def classes(self, fin=None):
         """The converter bench's tone classes by frequency: spurs, even tones and ideal harmonics."""
-        b, f2 = self.baseband(fin), self.f2
-        return {
-            "spur": (b, f2 - b, 3 * f2 + b, 4 * f2 - b, 4 * f2 + b, 5 * f2 - b),
-            "even": (2 * f2 - b, 2 * f2 + b),
-            "harmonic": (3 * f2 - b, 5 * f2 + b),
-        }
+        plan = TonePlan(self.f1, self.f2, self.fin if fin is None else fin)
+        return {name: plan.family(name) for name in ("spur", "even", "harmonic")}
 
     def levels_dbc(self, label, fin=None):
         """Each tone of a class in dBc, named as the converter bench names them (spur_350_dbc)."""
