@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from gaspath.converter import MHZ, SOURCE_EMF, SOURCE_OHMS, SPURS, WANTED, ConverterError, dbc
+from gaspath.converter import SOURCE_EMF, SOURCE_OHMS, ConverterError, dbc
 from gaspath.decks import DeckError, complete, run
 from gaspath.decks import printed as decks_printed
 from gaspath.model import PHASE_KEYS, Converter, ModelError
 from gaspath.netlist import NetlistError, logical_lines
 from gaspath.phases import MeasurementError, edge_times, pulses, wrap
+from gaspath.plan import PlanError, TonePlan, label
 from gaspath.spectrum import SpectrumError, tone_amplitudes
 from gaspath.waves import WaveformError, read_waves
 from gaspath.worst import print_figures, worst
@@ -293,11 +294,12 @@ def gate_timings(path, vdd):
 # transistor converter
 
 def transistor_tones(time, values):
-    """Gain to the 450 MHz tone over the available source voltage in dB, and each spur in dBc."""
-    tones = (WANTED, *SPURS)
-    amplitudes = dict(zip(tones, tone_amplitudes(time, values, np.array(tones) * MHZ, START, STOP)))
-    spurs = {f"spur_{tone}_dbc": dbc(amplitudes[tone], amplitudes[WANTED]) for tone in SPURS}
-    return dbc(amplitudes[WANTED], SOURCE_EMF / 2), spurs
+    """Gain to the wanted tone over the available source voltage in dB, and each spur in dBc."""
+    plan = TonePlan(F1, F2, FIN)
+    spurs = plan.family("spur")
+    wanted, *levels = tone_amplitudes(time, values, [plan.wanted, *spurs], START, STOP)
+    spurs = {f"spur_{label(tone)}_dbc": dbc(level, wanted) for tone, level in zip(spurs, levels)}
+    return dbc(wanted, SOURCE_EMF / 2), spurs
 
 
 # parameters
@@ -417,7 +419,7 @@ def main():
         figures = comparison(parameters, transistor_gain, transistor_spurs)
         figures.update(block_figures(parameters))
     except (BenchError, DeckError, MeasurementError, WaveformError, SpectrumError, ConverterError, ModelError,
-            NetlistError, OSError, ValueError) as error:
+            PlanError, NetlistError, OSError, ValueError) as error:
         reason = " ".join(str(error).split())
         print(f"model: {reason}", file=sys.stderr)
         return 1

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from gaspath import converter
+from gaspath.plan import FILE, PlanError, label, read_plan
 from gaspath.spectrum import SpectrumError, amplitude_spectrum, tone_amplitudes
 from gaspath.waves import WaveformError, read_waves
 from sweeps.tables import TableError, provenance, write_table
@@ -20,14 +21,8 @@ MHZ = 1e6
 LOW_MHZ = 12.5
 HIGH_MHZ = 2000.0
 
-# frequencies in the converter's tone lists are whole MHz
-TONES = {
-    converter.WANTED: "wanted",
-    **{tone: "spur" for tone in converter.SPURS},
-    **{tone: "even" for tone in converter.EVEN},
-    **{tone: "harmonic" for tone in converter.HARMONICS},
-    **{tone: "clock" for tone in converter.CLOCK},
-}
+# a bin is named after a planned tone within this many hertz
+SAME_TONE = 1.0
 
 
 def find_record(folder):
@@ -39,11 +34,12 @@ def find_record(folder):
     return found[0]
 
 
-def tone_name(mhz):
-    whole = round(mhz)
-    if abs(mhz - whole) > 1e-6:
-        return ""
-    return TONES.get(whole, "")
+def tone_name(frequency, plan):
+    """The class of the plan that the bin at frequency belongs to, or an empty name."""
+    for name, tones in plan.classes().items():
+        if any(abs(frequency - tone) <= SAME_TONE for tone in tones):
+            return name
+    return ""
 
 
 def decibels(ratio, frequency):
@@ -52,12 +48,12 @@ def decibels(ratio, frequency):
     return 20 * math.log10(ratio)
 
 
-def spectrum_rows(time, values):
+def spectrum_rows(time, values, plan):
     """Frequency in MHz, level in dBV (peak), level in dBc and tone group of every bin in the band."""
     frequencies, amplitudes = amplitude_spectrum(time, values, converter.START, converter.STOP)
-    reference = tone_amplitudes(time, values, [converter.WANTED * MHZ], converter.START, converter.STOP)[0]
+    reference = tone_amplitudes(time, values, [plan.wanted], converter.START, converter.STOP)[0]
     if not reference > 0:
-        raise SpectrumError(f"the {converter.WANTED} MHz tone has no amplitude")
+        raise SpectrumError(f"the wanted tone at {label(plan.wanted)} MHz has no amplitude")
 
     slack = 1e-6 * frequencies[1]
     inside = np.flatnonzero((frequencies >= LOW_MHZ * MHZ - slack) & (frequencies <= HIGH_MHZ * MHZ + slack))
@@ -72,18 +68,18 @@ def spectrum_rows(time, values):
             f"{frequency / MHZ:.6g}",
             f"{decibels(amplitude, frequency):.2f}",
             f"{decibels(amplitude / reference, frequency):.2f}",
-            tone_name(frequency / MHZ),
+            tone_name(frequency, plan),
         ])
     return rows
 
 
-def notes():
+def notes(plan):
     return [
         f"Spectrum of v(out) at tt over {converter.START * 1e9:g} to {converter.STOP * 1e9:g} ns, "
         f"every bin from {LOW_MHZ:g} MHz to {HIGH_MHZ:g} MHz.",
         f"level_dbv is the bin's peak amplitude in dB relative to 1 V, "
-        f"level_dbc is relative to the {converter.WANTED} MHz tone.",
-        "tone names the group of gaspath/converter.py that the bin belongs to "
+        f"level_dbc is relative to the {label(plan.wanted)} MHz tone.",
+        "tone names the group of the tone plan in gaspath/plan.py that the bin belongs to "
         "(spur bins are those that the spurs rows judge), and is empty for the other bins.",
     ]
 
@@ -97,11 +93,12 @@ def main():
 
     try:
         record = find_record(arguments.folder)
+        plan = read_plan(record.parent / FILE)
         waves = read_waves(record, ["v(out)"])
-        rows = spectrum_rows(waves["time"], waves["v(out)"])
-        comments = provenance(TARGET, SCRIPT, arguments.command) + [f"record: {record}"] + notes()
+        rows = spectrum_rows(waves["time"], waves["v(out)"], plan)
+        comments = provenance(TARGET, SCRIPT, arguments.command) + [f"record: {record}"] + notes(plan)
         write_table(arguments.output, comments, ["frequency_mhz", "level_dbv", "level_dbc", "tone"], rows)
-    except (TableError, SpectrumError, WaveformError, OSError) as error:
+    except (TableError, SpectrumError, WaveformError, PlanError, OSError) as error:
         print(f"spectrum table: {error}", file=sys.stderr)
         return 1
     print(f"wrote {arguments.output}")

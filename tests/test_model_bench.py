@@ -382,7 +382,7 @@ def test_transistor_tones():
     assert spurs["spur_350_dbc"] == pytest.approx(-40.0, abs=1e-6)
     assert spurs["spur_1250_dbc"] == pytest.approx(-55.0, abs=1e-6)
     assert spurs["spur_50_dbc"] < -150
-    assert set(spurs) == {f"spur_{tone}_dbc" for tone in model_bench.SPURS}
+    assert set(spurs) == {f"spur_{tone}_dbc" for tone in (50, 350, 1250, 1550, 1650, 1950)}
 
 
 # parameters
