@@ -2,6 +2,10 @@ gaspath converter, 1.45 GHz at -26 dBm to 450 MHz
 .include ../spice/gaspath.spice
 
 .param f1=1.5g f2=0.4g fin=1.45g
+* the post reads its tone plan from these, which take the last .param of each name, as the run does
+.csparam f1={f1}
+.csparam f2={f2}
+.csparam fin={fin}
 .param t1={1/f1} t2={1/f2}
 .param edge=50p
 * 40 ps from 10 to 90 %, so 50 ps from rail to rail
@@ -50,5 +54,7 @@ linearize v(out)
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(out)
+set numdgt=15
+print f1 f2 fin > converter_plan.txt
 .endc
 .end

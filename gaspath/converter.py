@@ -1,4 +1,4 @@
-"""Post of the converter bench: output tones of converter.txt in $SIGNOFF_DIR."""
+"""Post of the converter bench: output tones of converter.txt in $SIGNOFF_DIR, by the deck's own tone plan."""
 
 import math
 import os
@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gaspath.plan import FILE, PlanError, label, read_plan
 from gaspath.spectrum import SpectrumError, amplitude_spectrum, strongest, tone_amplitudes
 from gaspath.waves import WaveformError, read_waves
 from gaspath.worst import print_figures, worst
@@ -17,13 +18,7 @@ MHZ = 1e6
 START = 40e-9
 STOP = 120e-9
 
-WANTED = 450
-SPURS = (50, 350, 1250, 1550, 1650, 1950)
-IMAGE = 350
-EVEN = (750, 850)
-HARMONICS = (1150, 1450, 1750, 2050)
-CLOCK = tuple(range(100, 2001, 100))
-PEAK_BAND = (25, 2000)
+PEAK_BAND = (25 * MHZ, 2000 * MHZ)
 
 # available source voltage is half the emf of a -26 dBm source in 50 ohm
 SOURCE_DBM = -26.0
@@ -41,25 +36,36 @@ def dbc(amplitude, reference):
     return 20 * math.log10(amplitude / reference)
 
 
-def figures(time, values):
-    """The bench's figures, in print order, from the output voltage against time."""
-    frequencies, spectrum = amplitude_spectrum(time, values, START, STOP)
-    tones = sorted({WANTED, *SPURS, *EVEN, *HARMONICS, *CLOCK})
-    amplitudes = dict(zip(tones, tone_amplitudes(time, values, np.array(tones) * MHZ, START, STOP)))
-    wanted = amplitudes[WANTED]
-    levels = {tone: dbc(amplitudes[tone], wanted) for tone in tones}
+def figures(time, values, plan):
+    """The bench's figures, in print order, from the output voltage against time and the deck's tone plan."""
+    resolution = 1 / (STOP - START)
+    try:
+        plan.check(resolution)
+    except PlanError as error:
+        raise ConverterError(str(error)) from None
 
-    peak, _ = strongest(frequencies, spectrum, PEAK_BAND[0] * MHZ, PEAK_BAND[1] * MHZ)
-    spurs = {f"spur_{tone}_dbc": levels[tone] for tone in SPURS}
+    # the wanted tone must stand above everything else in the band, or every level below is read against noise
+    frequencies, spectrum = amplitude_spectrum(time, values, START, STOP)
+    peak, _ = strongest(frequencies, spectrum, *PEAK_BAND)
+    if abs(peak - plan.wanted) > resolution / 2:
+        raise ConverterError(f"the strongest tone from {label(PEAK_BAND[0])} to {label(PEAK_BAND[1])} MHz is at "
+                             f"{label(peak)} MHz, not at the planned wanted tone of {label(plan.wanted)} MHz")
+
+    classes = plan.classes()
+    tones = sorted({frequency for members in classes.values() for frequency in members})
+    amplitudes = dict(zip(tones, tone_amplitudes(time, values, tones, START, STOP)))
+    wanted = amplitudes[plan.wanted]
+    levels = {frequency: dbc(amplitudes[frequency], wanted) for frequency in tones}
+    spurs = {f"spur_{label(frequency)}_dbc": levels[frequency] for frequency in classes["spur"]}
 
     result = {
         "peak_mhz": peak / MHZ,
         "gain_db": dbc(wanted, SOURCE_EMF / 2),
         "spur_dbc": worst(spurs)[1],
-        "image_dbc": levels[IMAGE],
-        "even_dbc": worst({tone: levels[tone] for tone in EVEN})[1],
-        "harmonics_dbc": worst({tone: levels[tone] for tone in HARMONICS})[1],
-        "clock_dbc": worst({tone: levels[tone] for tone in CLOCK})[1],
+        "image_dbc": levels[plan.image],
+        "even_dbc": worst({frequency: levels[frequency] for frequency in classes["even"]})[1],
+        "harmonics_dbc": worst({frequency: levels[frequency] for frequency in classes["harmonic"]})[1],
+        "clock_dbc": worst({frequency: levels[frequency] for frequency in classes["clock"]})[1],
     }
     result.update(spurs)
     return result
@@ -70,9 +76,10 @@ def main():
     try:
         if not directory:
             raise ConverterError("SIGNOFF_DIR is not set")
+        plan = read_plan(Path(directory) / FILE)
         waves = read_waves(Path(directory) / "converter.txt", ["v(out)"])
-        result = figures(waves["time"], waves["v(out)"])
-    except (ConverterError, SpectrumError, WaveformError) as error:
+        result = figures(waves["time"], waves["v(out)"], plan)
+    except (ConverterError, PlanError, SpectrumError, WaveformError) as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1
     print_figures(result)

@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 from gaspath import converter
+from gaspath.plan import TonePlan
 
 ROOT = Path(__file__).resolve().parent.parent
+PLAN = TonePlan(1.5e9, 0.4e9, 1.45e9)
 
 # half the emf of a -26 dBm source in 50 ohm
 AVAILABLE = 0.0317 / 2
@@ -29,12 +31,21 @@ def output(tones, start=40e-9, stop=120e-9, step=5e-12):
     return time, values
 
 
-def write(directory, time, values):
+def write(directory, time, values, fin="1.450000000000000e+09"):
+    # the record and the plan, as benches/converter.sp writes them
     path = Path(directory) / "converter.txt"
     lines = [" time              v(out)           "]
     lines += [f" {t:.10e}  {v:.10e} " for t, v in zip(time, values)]
     path.write_text("\n".join(lines) + "\n")
+    write_plan(directory, fin)
     return path
+
+
+def write_plan(directory, fin):
+    lines = ["f1 = 1.500000000000000e+09", "f2 = 4.000000000000000e+08"]
+    if fin is not None:
+        lines.append(f"fin = {fin}")
+    (Path(directory) / "converter_plan.txt").write_text("\n".join(lines) + "\n")
 
 
 def run(monkeypatch, capsys, directory):
@@ -49,7 +60,7 @@ KNOWN = {450: WANTED, 350: level(-40, WANTED), 1250: level(-30, WANTED), 100: le
 
 
 def test_known_tones():
-    figures = converter.figures(*output(KNOWN))
+    figures = converter.figures(*output(KNOWN), PLAN)
     assert figures["peak_mhz"] == pytest.approx(450)
     assert figures["gain_db"] == pytest.approx(3.0, abs=0.01)
     assert figures["spur_dbc"] == pytest.approx(-30, abs=0.01)
@@ -63,15 +74,90 @@ def test_known_tones():
 
 
 def test_strong_neighbour_bin_does_not_leak_into_450():
-    figures = converter.figures(*output({**KNOWN, 462.5: 0.1}))
-    assert figures["peak_mhz"] == pytest.approx(462.5)
+    figures = converter.figures(*output({**KNOWN, 462.5: 0.9 * WANTED}), PLAN)
+    assert figures["peak_mhz"] == pytest.approx(450)
     assert figures["gain_db"] == pytest.approx(3.0, abs=0.01)
     assert figures["spur_dbc"] == pytest.approx(-30, abs=0.01)
 
 
+def test_a_neighbour_above_the_wanted_tone_fails():
+    with pytest.raises(converter.ConverterError, match="strongest tone .* at 462.5 MHz, not at the planned wanted tone of 450"):
+        converter.figures(*output({**KNOWN, 462.5: 0.1}), PLAN)
+
+
 def test_peak_ignores_dc_and_tones_above_2_ghz():
-    figures = converter.figures(*output({**KNOWN, 12.5: 0.1, 2012.5: 0.1}))
+    figures = converter.figures(*output({**KNOWN, 12.5: 0.1, 2012.5: 0.1}), PLAN)
     assert figures["peak_mhz"] == pytest.approx(450)
+
+
+# a second input frequency: 1.4625 GHz puts the wanted tone at 437.5 MHz and the baseband at 37.5 MHz
+SECOND = TonePlan(1.5e9, 0.4e9, 1.4625e9)
+SHIFTED = {437.5: WANTED, 362.5: level(-40, WANTED), 1237.5: level(-30, WANTED), 100: level(-20, WANTED),
+           762.5: level(-27, WANTED), 1162.5: level(-15, WANTED)}
+
+
+def test_known_tones_at_a_second_input_frequency():
+    figures = converter.figures(*output(SHIFTED), SECOND)
+    assert figures["peak_mhz"] == pytest.approx(437.5)
+    assert figures["gain_db"] == pytest.approx(3.0, abs=0.01)
+    assert figures["spur_dbc"] == pytest.approx(-30, abs=0.01)
+    assert figures["spur_1237.5_dbc"] == pytest.approx(-30, abs=0.01)
+    assert figures["spur_362.5_dbc"] == pytest.approx(-40, abs=0.01)
+    assert figures["image_dbc"] == pytest.approx(-40, abs=0.01)
+    assert figures["even_dbc"] == pytest.approx(-27, abs=0.01)
+    assert figures["harmonics_dbc"] == pytest.approx(-15, abs=0.01)
+    assert figures["clock_dbc"] == pytest.approx(-20, abs=0.01)
+    assert figures["spur_37.5_dbc"] < -100
+    assert sorted(name for name in figures if name.startswith("spur_") and name != "spur_dbc") == sorted(
+        f"spur_{mhz:g}_dbc" for mhz in (37.5, 362.5, 1237.5, 1562.5, 1637.5, 1962.5))
+
+
+def test_second_input_frequency_read_by_the_first_plan_fails():
+    # the fault of the fixed plan: 450 MHz holds nothing, and the post once printed -112 dB of gain
+    with pytest.raises(converter.ConverterError, match="at 437.5 MHz, not at the planned wanted tone of 450"):
+        converter.figures(*output(SHIFTED), PLAN)
+
+
+def test_post_reads_the_deck_plan(tmp_path, monkeypatch, capsys):
+    write(tmp_path, *output(SHIFTED), fin="1.462500000000000e+09")
+    code, out, err = run(monkeypatch, capsys, tmp_path)
+    assert code == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert float(printed["peak_mhz"]) == pytest.approx(437.5)
+    assert float(printed["gain_db"]) == pytest.approx(3.0, abs=0.01)
+    assert float(printed["spur_dbc"]) == pytest.approx(-30, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "fin, message",
+    [
+        (None, "does not print fin"),
+        ("1.4625g", "not a number"),
+        ("nan", "not a finite number"),
+        ("-1.4625e+09", "positive frequency"),
+        ("1.46e+09", "off the record's 12.5 MHz bins"),
+        ("1.4e+09", "tones share the bin at"),
+        ("1.5e+09", "at DC"),
+    ],
+)
+def test_garbled_plan_fails_without_figures(tmp_path, monkeypatch, capsys, fin, message):
+    write(tmp_path, *output(SHIFTED), fin=fin)
+    code, out, err = run(monkeypatch, capsys, tmp_path)
+    assert code != 0
+    assert out == ""
+    assert message in err
+
+
+def test_missing_or_doubled_plan_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path, *output(KNOWN))
+    plan = tmp_path / "converter_plan.txt"
+    plan.write_text(plan.read_text() + "fin = 1.450000000000000e+09\n")
+    code, out, err = run(monkeypatch, capsys, tmp_path)
+    assert code != 0 and out == "" and "printed 2 times" in err
+
+    plan.unlink()
+    code, out, err = run(monkeypatch, capsys, tmp_path)
+    assert code != 0 and out == "" and "tone plan is unknown" in err
 
 
 @pytest.mark.parametrize(
@@ -90,7 +176,7 @@ def test_peak_ignores_dc_and_tones_above_2_ghz():
     ],
 )
 def test_worst_of_unequal_tones_in_both_orders(tones, figure, worst):
-    figures = converter.figures(*output({450: WANTED, **{mhz: level(dbc, WANTED) for mhz, dbc in tones.items()}}))
+    figures = converter.figures(*output({450: WANTED, **{mhz: level(dbc, WANTED) for mhz, dbc in tones.items()}}), PLAN)
     assert figures[figure] == pytest.approx(worst, abs=0.01)
     if figure == "spur_dbc":
         for mhz, dbc in tones.items():
@@ -126,6 +212,7 @@ def shifted(time, values):
     ],
 )
 def test_bad_records_fail_without_figures(tmp_path, monkeypatch, capsys, make, message):
+    write_plan(tmp_path, "1.450000000000000e+09")
     if make:
         make(tmp_path / "converter.txt")
     code, out, err = run(monkeypatch, capsys, tmp_path)
