@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gaspath.plan import FILE, PlanError, label, read_plan
+from gaspath.plan import FILE, PlanError, label, megahertz, read_plan
 from gaspath.spectrum import SpectrumError, amplitude_spectrum, strongest, tone_amplitudes
 from gaspath.waves import WaveformError, read_waves
 from gaspath.worst import print_figures, worst
@@ -48,8 +48,8 @@ def figures(time, values, plan):
     frequencies, spectrum = amplitude_spectrum(time, values, START, STOP)
     peak, _ = strongest(frequencies, spectrum, *PEAK_BAND)
     if abs(peak - plan.wanted) > resolution / 2:
-        raise ConverterError(f"the strongest tone from {label(PEAK_BAND[0])} to {label(PEAK_BAND[1])} MHz is at "
-                             f"{label(peak)} MHz, not at the planned wanted tone of {label(plan.wanted)} MHz")
+        raise ConverterError(f"the strongest tone from {megahertz(PEAK_BAND[0])} to {megahertz(PEAK_BAND[1])} MHz is "
+                             f"at {megahertz(peak)} MHz, not at the planned wanted tone of {megahertz(plan.wanted)} MHz")
 
     classes = plan.classes()
     tones = sorted({frequency for members in classes.values() for frequency in members})

@@ -20,7 +20,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gaspath.plan import TonePlan
+from gaspath.plan import TonePlan, label
 
 PATHS = 4
 
@@ -337,15 +337,15 @@ class Converter:
         plan = TonePlan(self.f1, self.f2, self.fin if fin is None else fin)
         return {name: plan.family(name) for name in ("spur", "even", "harmonic")}
 
-    def levels_dbc(self, label, fin=None):
+    def levels_dbc(self, name, fin=None):
         """Each tone of a class in dBc, named as the converter bench names them (spur_350_dbc)."""
         tones = self.tones(fin)
         wanted = tones[round(self.wanted(fin) / SAME_TONE) * SAME_TONE]
         levels = {}
-        for frequency in self.classes(fin)[label]:
+        for frequency in self.classes(fin)[name]:
             amplitude = tones.get(round(frequency / SAME_TONE) * SAME_TONE, 0.0)
             # a tone that no pair reaches is given a floor, so the worst is still a number
-            levels[f"{label}_{frequency / 1e6:g}_dbc"] = _decibels(max(amplitude, 1e-15) / wanted)
+            levels[f"{name}_{label(frequency)}_dbc"] = _decibels(max(amplitude, 1e-15) / wanted)
         return levels
 
     def spurs_dbc(self, fin=None):

@@ -33,9 +33,14 @@ class PlanError(ValueError):
     pass
 
 
-def label(frequency):
-    """A tone's frequency in MHz as it stands in figure names (spur_350_dbc, spur_362.5_dbc)."""
+def megahertz(frequency):
     return f"{frequency / 1e6:g}"
+
+
+def label(frequency):
+    """A tone's frequency in MHz as it stands in figure names, which signoff reads only without a dot
+    (spur_350_dbc, spur_362p5_dbc)."""
+    return megahertz(frequency).replace(".", "p")
 
 
 @dataclass(frozen=True)
@@ -78,20 +83,19 @@ class TonePlan:
 
     def check(self, resolution):
         """Every tone on a bin of a record of this resolution, none at DC, and no bin in two classes."""
+        clocks = f"f1 {megahertz(self.f1)}, f2 {megahertz(self.f2)}, fin {megahertz(self.fin)} MHz"
         owners = {}
         for name, tones in self.classes().items():
             for frequency in tones:
                 index = frequency / resolution
                 if abs(index - round(index)) > SAME_BIN * max(1.0, index):
-                    raise PlanError(f"the {name} tone at {label(frequency)} MHz is off the record's "
-                                    f"{label(resolution)} MHz bins (f1 {label(self.f1)}, f2 {label(self.f2)}, "
-                                    f"fin {label(self.fin)} MHz)")
+                    raise PlanError(f"the {name} tone at {megahertz(frequency)} MHz is off the record's "
+                                    f"{megahertz(resolution)} MHz bins ({clocks})")
                 if round(index) == 0:
-                    raise PlanError(f"the {name} tone falls at DC (fin {label(self.fin)} MHz)")
+                    raise PlanError(f"the {name} tone falls at DC ({clocks})")
                 other = owners.setdefault(round(index), name)
                 if other != name:
-                    raise PlanError(f"the {name} and {other} tones share the bin at {label(frequency)} MHz "
-                                    f"(fin {label(self.fin)} MHz)")
+                    raise PlanError(f"the {name} and {other} tones share the bin at {megahertz(frequency)} MHz ({clocks})")
 
 
 def read_plan(path):

@@ -12,6 +12,7 @@ import numpy as np
 
 from gaspath.model import Converter, ModelError, Phase
 from gaspath.phases import MeasurementError, phase_timing
+from gaspath.plan import label
 from gaspath.spectrum import SpectrumError, tone_amplitudes
 from gaspath.waves import WaveformError, read_waves
 from sweeps.tables import TableError, provenance, write_table
@@ -133,7 +134,7 @@ def measure(path, model, fin):
         waves = read_waves(record, ["v(out)", *GATES])
         classes = model.classes(fin)
         tones = {"wanted": model.wanted(fin)}
-        tones.update({f"spur_{frequency / 1e6:g}_dbc": frequency for frequency in classes["spur"]})
+        tones.update({f"spur_{label(frequency)}_dbc": frequency for frequency in classes["spur"]})
         tones.update({f"tone_{frequency / 1e6:g}": frequency for _, frequency in tone_frequencies(model, fin)})
         amplitudes = dict(zip(tones, tone_amplitudes(waves["time"], waves["v(out)"], list(tones.values()), START, STOP)))
         wanted = amplitudes["wanted"]
@@ -181,7 +182,7 @@ def fin_rows(models, transistor):
 def width_rows(model, transistor):
     """Model spur against the 2-cycle and 4-cycle width errors at tt, with the transistor points."""
     fin = model.fin
-    image, low = f"spur_{(model.f2 - model.baseband()) / 1e6:g}_dbc", f"spur_{model.baseband() / 1e6:g}_dbc"
+    image, low = f"spur_{label(model.f2 - model.baseband())}_dbc", f"spur_{label(model.baseband())}_dbc"
     measured = {}
     for name in PATTERNS:
         for key, path in transistor.items():

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from gaspath import converter
-from gaspath.plan import FILE, PlanError, label, read_plan
+from gaspath.plan import FILE, PlanError, megahertz, read_plan
 from gaspath.spectrum import SpectrumError, amplitude_spectrum, tone_amplitudes
 from gaspath.waves import WaveformError, read_waves
 from sweeps.tables import TableError, provenance, write_table
@@ -53,7 +53,7 @@ def spectrum_rows(time, values, plan):
     frequencies, amplitudes = amplitude_spectrum(time, values, converter.START, converter.STOP)
     reference = tone_amplitudes(time, values, [plan.wanted], converter.START, converter.STOP)[0]
     if not reference > 0:
-        raise SpectrumError(f"the wanted tone at {label(plan.wanted)} MHz has no amplitude")
+        raise SpectrumError(f"the wanted tone at {megahertz(plan.wanted)} MHz has no amplitude")
 
     slack = 1e-6 * frequencies[1]
     inside = np.flatnonzero((frequencies >= LOW_MHZ * MHZ - slack) & (frequencies <= HIGH_MHZ * MHZ + slack))
@@ -78,7 +78,7 @@ def notes(plan):
         f"Spectrum of v(out) at tt over {converter.START * 1e9:g} to {converter.STOP * 1e9:g} ns, "
         f"every bin from {LOW_MHZ:g} MHz to {HIGH_MHZ:g} MHz.",
         f"level_dbv is the bin's peak amplitude in dB relative to 1 V, "
-        f"level_dbc is relative to the {label(plan.wanted)} MHz tone.",
+        f"level_dbc is relative to the {megahertz(plan.wanted)} MHz tone.",
         "tone names the group of the tone plan in gaspath/plan.py that the bin belongs to "
         "(spur bins are those that the spurs rows judge), and is empty for the other bins.",
     ]

@@ -81,7 +81,7 @@ def test_strong_neighbour_bin_does_not_leak_into_450():
 
 
 def test_a_neighbour_above_the_wanted_tone_fails():
-    with pytest.raises(converter.ConverterError, match="strongest tone .* at 462.5 MHz, not at the planned wanted tone of 450"):
+    with pytest.raises(converter.ConverterError, match="at 462.5 MHz, not at the planned wanted tone of 450"):
         converter.figures(*output({**KNOWN, 462.5: 0.1}), PLAN)
 
 
@@ -101,15 +101,15 @@ def test_known_tones_at_a_second_input_frequency():
     assert figures["peak_mhz"] == pytest.approx(437.5)
     assert figures["gain_db"] == pytest.approx(3.0, abs=0.01)
     assert figures["spur_dbc"] == pytest.approx(-30, abs=0.01)
-    assert figures["spur_1237.5_dbc"] == pytest.approx(-30, abs=0.01)
-    assert figures["spur_362.5_dbc"] == pytest.approx(-40, abs=0.01)
+    assert figures["spur_1237p5_dbc"] == pytest.approx(-30, abs=0.01)
+    assert figures["spur_362p5_dbc"] == pytest.approx(-40, abs=0.01)
     assert figures["image_dbc"] == pytest.approx(-40, abs=0.01)
     assert figures["even_dbc"] == pytest.approx(-27, abs=0.01)
     assert figures["harmonics_dbc"] == pytest.approx(-15, abs=0.01)
     assert figures["clock_dbc"] == pytest.approx(-20, abs=0.01)
-    assert figures["spur_37.5_dbc"] < -100
+    assert figures["spur_37p5_dbc"] < -100
     assert sorted(name for name in figures if name.startswith("spur_") and name != "spur_dbc") == sorted(
-        f"spur_{mhz:g}_dbc" for mhz in (37.5, 362.5, 1237.5, 1562.5, 1637.5, 1962.5))
+        f"spur_{mhz}_dbc" for mhz in ("37p5", "362p5", "1237p5", "1562p5", "1637p5", "1962p5"))
 
 
 def test_second_input_frequency_read_by_the_first_plan_fails():

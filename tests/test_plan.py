@@ -26,7 +26,7 @@ def test_plan_follows_the_input_frequency():
     assert megahertz(plan.family("even")) == [762.5, 837.5]
     assert megahertz(plan.family("harmonic")) == [1162.5, 1462.5, 1762.5, 2037.5]
     assert megahertz(plan.family("clock")) == list(range(100, 2001, 100))
-    assert label(plan.family("spur")[0]) == "37.5"
+    assert label(plan.family("spur")[0]) == "37p5"
     plan.check(12.5e6)
 
 
