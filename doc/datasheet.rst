@@ -246,12 +246,18 @@ Minimum and maximum are over the three corners, or over the mismatch samples whe
      - dB
      - schematic, model bench, run A
 
-Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 7dd1d77 with uncommitted changes that did not touch the circuit).
+Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The post builds its tones from the f1, f2 and fin that the deck's run used, and stops when the strongest tone in the band is not the planned wanted tone. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 7dd1d77 with uncommitted changes that did not touch the circuit).
 
 Model
 -----
 
 gaspath/model.py computes the converter's harmonic transfer functions. Each phase is a trapezoid known by its two half-height crossings and its 10 to 90 % edges, and its Fourier coefficients weight the transfer of an input tone through harmonic n of the input commutator and harmonic m of the output commutator, as in "Analysis of Clock Signals Imperfections and Their Impact on an N-path Frequency Down-converter" (Labrunee, Sombrin, David, Cazaux), Sections II to IV. Each path is the switched-RC kernel of "Behavioural modelling with the reception of a modulated signal of a radio-frequency receiver based on N-path filters and mixers" (Gubert, Lolis), Section II.A, equation (3), with the source resistance and the switch's on-resistance in series. Each output path's readout settling (its switch's Ron times the readout capacitance) delays its readout window, and the follower's complex gain, tabulated from 10 MHz to 2.1 GHz, scales every output tone.
+
+Each read also shares charge between the readout node, which still holds the previous path's value, and the path that it joins. The read starts with a = Cro / (C + Cro) of the step between the two paths, which the refresh through Rs + Ron then lets decay during the read and over the three reads until the path is read again. For a tone at f from paths at f_p, read every T_r = T2 / 4, the transfer of each pair of harmonics is multiplied by::
+
+   H = 1 - j 2 pi (f - f_p) T_r a E / (1 - a r / z - (1 - a) q / z^4),    z = exp(j 2 pi f T_r)
+
+where r and q are what the refresh leaves of an error at the end of its read and at the path's next read, and E weighs the decaying error over the read. Held paths without refresh give (1 - a) / (1 - a / z), which for a = 0.1 costs 1.12 dB at 450 MHz, whose phase steps by 101.25 degrees from read to read. The model applies H to the paths' baseband (up to f1 / 2), because its single-pole kernel does not give the value of the paths' ripple at a read's start.
 
 The model bench (``signoff sim signoff/gaspath.toml model``) takes every parameter from block runs at the corner: Ron of the eight switches from an operating point, the path and readout capacitance from an ac run, the eight half-height crossings and edges from a 6 ns phase run, and the follower's gain from an ac run. It compares the model with a 60 ns transistor run of the converter.
 
@@ -288,7 +294,9 @@ The model bench (``signoff sim signoff/gaspath.toml model``) takes every paramet
      - -63.8
      - 1.65
 
-The figures are from run A. The model reproduces both results of the clock-imperfections paper. With the half-height duration held, 30 ps edges of any kind move its gain by less than 0.1 dB and its spurs by less than 1 dB. A 2-cycle width error raises only the tones around odd harmonics of f2, and a 4-cycle one raises the tones around every harmonic but the fourth. The same patterns appear on transistors when the bench's input clocks are skewed:
+The figures are from run A, before the model had the charge sharing. With it (``signoff sim signoff/gaspath.toml model --corner CORNER --samples 0`` at commit 9aa679c), a is 0.032, 0.028 and 0.040 at tt, ss_cold and ff_hot, the sharing takes 0.29, 0.27 and 0.34 dB off the wanted tone, the model's gain is 1.04, 1.22 and 0.57 dB, 0.06, 0.02 and 0.08 dB below the transistors', and its worst spur is -58.4, -56.5 and -59.5 dBc.
+
+The model reproduces both results of the clock-imperfections paper. With the half-height duration held, 30 ps edges of any kind move its gain by less than 0.1 dB and its spurs by less than 1 dB. A 2-cycle width error raises only the tones around odd harmonics of f2, and a 4-cycle one raises the tones around every harmonic but the fourth. The same patterns appear on transistors when the bench's input clocks are skewed:
 
 .. list-table::
    :header-rows: 1
@@ -409,9 +417,9 @@ The switches measure about 46 ohm rather than the description's 40 ohm, at vgs =
 Limits
 ------
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part. The ac run's capacitance of path 0 also holds the readout node, which the on-state path keeps connected (3.94 pF against 3.76 pF at tt), which narrows the kernel a little. The model then folds slightly less and loses slightly more, and the estimate comes out about 0.04 dB higher at tt than with 3.76 pF.
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part. The ac run's capacitance of path 0 also holds the readout node, which the on-state path keeps connected (3.94 pF at tt). A second readout in the same deck, with every switch off, gives the readout capacitance at 450 MHz (125 fF at tt), and the model takes the difference as the path's capacitance and the readout's for its charge sharing.
 
-The follower and its current source make 51 to 60% of the on-state path's noise, and the noise figure misses the 9 dB stretch row at every corner (11.49 dB at ff_hot).
+The follower and its current source make 51 to 60% of the on-state path's noise, and the noise figure misses the 9 dB stretch row at every corner (11.49 dB at ff_hot in run A). With the charge sharing it is 10.35, 9.36 and 11.73 dB at tt, ss_cold and ff_hot (``signoff sim signoff/gaspath.toml noise --corner CORNER --samples 0`` at commit 9aa679c), 0.27 dB inside the 12 dB row.
 
 The switch gates reach 2.03 V at ff_hot for a few picoseconds before each falling edge, 0.23 V above the kit's 1.8 V device rating. No row covers device stress.
 

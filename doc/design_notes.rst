@@ -198,3 +198,22 @@ Spur tones on clock harmonics
 -----------------------------
 
 The first transistor point of the input frequency sweep was at 1.40 GHz, where the baseband is 100 MHz. Every spur tone (m f2 plus or minus 100 MHz) then falls on a multiple of 100 MHz, where the clocks' own products lie, and the worst spur read -25.1 dBc (the 1.5 GHz clock at the 1500 MHz spur bin), against -40.8 dBc in the model, which has no clock feedthrough. The transistor points were moved to 1.425, 1.45 and 1.475 GHz, whose spur tones miss the clock products. The model's curve keeps 1.40 GHz, where other ideal products of the model also land on the spur tones.
+
+Model gain above the transistors
+--------------------------------
+
+The model read the converter's gain 0.24, 0.25 and 0.26 dB above the transistors at tt, ss_cold and ff_hot. It left out the charge that each read shares. When a path's output switch closes, the readout node (119 to 138 fF) still holds the previous path's value, and the two settle to their charge-weighted mean, which keeps a = Cro / (C + Cro) = 0.028 to 0.040 of the step between the paths. The input commutator then refreshes the path through Rs + Ron, but with a time constant of about 1.4 ns against a 625 ps read, so much of the error stays through the read and some of it until the path is read again. gaspath/model.py now carries this error from read to read as a gain on each pair of harmonics, which takes 0.29, 0.27 and 0.34 dB off the wanted tone at the three corners. The model's gain is then 0.058, 0.019 and 0.077 dB below the transistors' (``signoff sim signoff/gaspath.toml model --corner CORNER --samples 0`` at commit 9aa679c, extracted core). Against an exact solution of ideal switches the model's loss is within 0.05 dB at a = 0.1, about what the readout's load on its path during the read adds there, which the model leaves out.
+
+The first version shared charge on every pair, also on the paths' content far above the baseband, which the single-pole kernel gives only as its average over a read and not as its value at the read's start. At a = 0.1 it put the matched converter's own 50 MHz product 13 dB above that of ideal switches, and at tt it moved the model's worst spur from -58.7 to -57.0 dBc. The sharing now acts on the paths' baseband (up to f1 / 2) alone. The 50 MHz product then stays within 0.6 dB of the ideal switches', and the worst spur at tt is -58.4 dBc, higher than before only by the wanted tone's own loss.
+
+The noise bench refers the output side's noise through this gain. Its deck holds a second readout with every switch off, whose ac run at 450 MHz gives the readout capacitance as the model bench takes it, and the model's path capacitance is the on-state path's less the readout's. The noise figure rose from 10.16 to 10.35 dB at tt, and is 9.36 dB at ss_cold and 11.73 dB at ff_hot, inside the 12 dB row by 0.27 dB (``signoff sim signoff/gaspath.toml noise --corner CORNER --samples 0`` at commit 9aa679c, extracted core).
+
+Noise plot after a second ac run
+--------------------------------
+
+With the readout's ac run placed before .noise, the noise bench stopped with "no such plot named noise1", because ngspice numbered the noise plot noise2 after the two ac plots. The readout's ac run now comes after the noise output is printed.
+
+Converter post at another input frequency
+-----------------------------------------
+
+The converter post had its tones fixed for 1.45 GHz. On the record of a run at 1.4625 GHz (``signoff sim signoff/gaspath.toml converter --corner tt --samples 0 --at fin=1.4625e9``, extracted core), whose wanted tone is at 437.5 MHz, the former post printed a gain of -106.5 dB, a worst spur of -9.1 dBc and a clock tone of +80.3 dBc, with no error. The deck now prints f1, f2 and fin as its run used them into converter_plan.txt beside its record, and the post builds every tone from them as a product of the two commutators (gaspath/plan.py). It stops when that file is missing or garbled, when a planned tone misses the record's 12.5 MHz bins, falls at DC or shares a bin with a tone of another class, and when the strongest tone from 25 MHz to 2 GHz is not the planned wanted tone. The same record now reads as a gain of 1.48 dB and a worst spur of -61.6 dBc (at 37.5 MHz), and the bench at 1.45 GHz prints the same figures as before. signoff reads no figure name that holds a dot, so a tone of a fractional MHz is named with p (spur_362p5_dbc).

@@ -84,9 +84,9 @@ The readout switch fault moves the model as well. One run of the model bench at 
 
 ### Model
 
-gaspath/model.py computes the harmonic transfer functions of both commutators from the Fourier coefficients of trapezoidal phases with their own half-height crossings and edges, the switched-RC kernel of each path with the source resistance and Ron in series, each output path's readout settling, and the follower's complex gain. The model bench takes each parameter from block runs at the corner and compares the model's gain with a 60 ns transistor run of the converter. The model's gain is 0.24, 0.25 and 0.26 dB above the transistors' at tt, ss_cold and ff_hot. Its tests in tests/test_model.py hold it to known answers, among them the sum rule of matched phases, the -45 degree kernel phase, mirrored errors of both signs, edges that do not matter at a fixed half-height duration, and the 2-cycle and 4-cycle spur patterns of the clock-imperfections paper. doc/datasheet.rst compares the model's tones with the transistors' for both patterns.
+gaspath/model.py computes the harmonic transfer functions of both commutators from the Fourier coefficients of trapezoidal phases with their own half-height crossings and edges, the switched-RC kernel of each path with the source resistance and Ron in series, each output path's readout settling, the charge that each read shares between the readout node and its path (a = Cro / (C + Cro), 0.028 to 0.040) against the path's refresh through Rs + Ron, and the follower's complex gain. The model bench takes each parameter from block runs at the corner and compares the model's gain with a 60 ns transistor run of the converter. Without the charge sharing the model's gain was 0.24, 0.25 and 0.26 dB above the transistors' at tt, ss_cold and ff_hot (the run of the table above). The sharing takes 0.27 to 0.34 dB off the wanted tone, and the model's gain is then 0.06, 0.02 and 0.08 dB below the transistors' (`signoff sim signoff/gaspath.toml model --corner CORNER --samples 0` at commit 9aa679c). Its tests in tests/test_model.py hold it to known answers, among them the sum rule of matched phases, the -45 degree kernel phase, mirrored errors of both signs, edges that do not matter at a fixed half-height duration, the 2-cycle and 4-cycle spur patterns of the clock-imperfections paper, the loss of a = 0.1 before refresh (1.12 dB at 450 MHz), and an exact solution of ideal switches with the sharing. doc/datasheet.rst compares the model's tones with the transistors' for both patterns.
 
-The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The model folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0 from an ac run in the same deck. The ideal factor pi^2/8 that stood in before gave 10.1 dB at ff_hot. signoff/pending lists every row and part that is not met or not built, with its reason.
+The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The model folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases, the corner's Ron and C of path 0 from an ac run in the same deck, and the charge sharing with the readout capacitance of a second readout in that deck. The ideal factor pi^2/8 that stood in before gave 10.1 dB at ff_hot. The charge sharing raised the noise figure to 10.35 dB at tt, 9.36 dB at ss_cold and 11.73 dB at ff_hot (`signoff sim signoff/gaspath.toml noise --corner CORNER --samples 0` at commit 9aa679c), so the noise rows of the table above read 0.17 to 0.24 dB low. signoff/pending lists every row and part that is not met or not built, with its reason.
 
 The power of 13.38 mW is within the 14 mW row but above the 13 mW that the plan allowed once the core was drawn, and the 1 dB point of -4.76 dBm is below the -3 dBm that the plan expected of a 1.5 mA follower, because the bias was set at the least value that holds -5 dBm. doc/design_notes.rst gives both with their causes. The switch gates reach 2.03 V at ff_hot for a few picoseconds before each falling edge, 0.13 V above the 1.9 V supply and 0.23 V above the kit's 1.8 V device rating, from the last stage's input coupling through its own gate-drain overlap. No row covers this.
 
