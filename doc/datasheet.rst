@@ -246,7 +246,7 @@ Minimum and maximum are over the three corners, or over the mismatch samples whe
      - dB
      - schematic, model bench, run A
 
-Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The post builds its tones from the f1, f2 and fin that the deck's run used, and stops when the strongest tone in the band is not the planned wanted tone. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 7dd1d77 with uncommitted changes that did not touch the circuit).
+Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The post builds its tones from the f1, f2 and fin that the deck's run used, and stops when the strongest tone in the band is not the planned wanted tone. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 97db42a).
 
 Model
 -----
