@@ -263,7 +263,7 @@ def test_sharing_of_a_tenth_before_refresh_costs_1_12_db_at_450_mhz():
     assert math.degrees(cmath.phase(gain)) == pytest.approx(-5.50, abs=0.01)
 
 
-def test_sharing_doubles_its_step_with_the_share_before_refresh():
+def test_loss_before_refresh_grows_in_step_with_the_share():
     # for small a the loss is about 8.69 a (1 - cos 101.25 deg) dB, linear in a
     small, double = (decibels(abs(charge_sharing(450e6, 0.0, share, READ))) for share in (0.01, 0.02))
     assert double / small == pytest.approx(2.0, rel=0.02)
