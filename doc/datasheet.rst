@@ -312,64 +312,64 @@ The model reproduces both results of the clock-imperfections paper. With the hal
      - Transistors, 4-cycle
    * - 50
      - 0
-     - -58.7
      - -58.4
-     - -36.2
+     - -58.2
+     - -35.9
      - -61.6
      - -59.5
      - -37.0
    * - 350
      - 1
-     - -70.3
-     - -36.2
-     - -45.7
+     - -70.5
+     - -36.1
+     - -45.6
      - -61.7
      - -38.2
      - -49.5
    * - 750
      - 2
-     - -29.6
-     - -29.6
-     - -28.3
+     - -29.3
+     - -29.3
+     - -28.1
      - -35.8
      - -35.8
      - -33.9
    * - 850
      - 2
-     - -39.6
-     - -39.6
-     - -42.8
+     - -39.3
+     - -39.3
+     - -42.4
      - -51.2
      - -51.1
      - -49.1
    * - 1250
      - 3
-     - -70.9
-     - -50.2
+     - -70.8
+     - -50.1
      - -61.1
      - -77.8
      - -51.7
      - -61.0
    * - 1550
      - 4
-     - -73.6
-     - -69.8
-     - -72.2
+     - -73.4
+     - -69.6
+     - -72.0
      - -77.8
      - -59.6
      - -70.9
    * - 1650
      - 4
-     - -72.4
-     - -72.1
-     - -72.1
+     - -72.2
+     - -71.9
+     - -71.8
      - -74.6
      - -76.4
      - -79.3
    * - 1950
      - 5
      - -73.3
-     - -55.8
+     - -55.7
      - -64.4
      - -73.6
      - -60.0

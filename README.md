@@ -94,7 +94,7 @@ The phases and noise benches were also run at five crossings of process, supply,
 
 ### Sweeps
 
-The long sweeps run outside CI and keep their results in doc/tables/, each table naming the command, date and commit that made it, and `make plots` draws doc/plots/ from them. At tt the strongest spurs are at 50 MHz (-61.6 dBc) and at the 350 MHz image (-61.7 dBc). The strongest bins above the spur limit are the 1150 MHz and 1450 MHz harmonic tones (-12.9 dBc and -30.7 dBc) and the 1900 MHz and 300 MHz clock tones (-27.3 dBc and -27.8 dBc), which no row limits. The model's gain lies within 0.33 dB of the transistors' at 1.425, 1.45 and 1.475 GHz, and its worst spur against a 2-cycle or 4-cycle width error within 2.1 dB of theirs (the model higher) at 0.5, 1 and 2% of the period.
+The long sweeps run outside CI and keep their results in doc/tables/, each table naming the command, date and commit that made it, and `make plots` draws doc/plots/ from them. At tt the strongest spurs are at 50 MHz (-61.6 dBc) and at the 350 MHz image (-61.7 dBc). The strongest bins above the spur limit are the 1150 MHz and 1450 MHz harmonic tones (-12.9 dBc and -30.7 dBc) and the 1900 MHz and 300 MHz clock tones (-27.3 dBc and -27.8 dBc), which no row limits. The model's gain lies within 0.06 dB of the transistors' at 1.425, 1.45 and 1.475 GHz, and its worst spur against a 2-cycle or 4-cycle width error within 2.2 dB of theirs (the model higher) at 0.5, 1 and 2% of the period.
 
 ![gain and spurs against input frequency](doc/plots/fin.png)
 
