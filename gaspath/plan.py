@@ -6,7 +6,7 @@ from pathlib import Path
 
 from gaspath.decks import DeckError, printed
 
-# the line that benches/converter.sp writes beside its record
+# the file of f1, f2 and fin that benches/converter.sp writes beside its record
 FILE = "converter_plan.txt"
 NAMES = ("f1", "f2", "fin")
 
@@ -25,7 +25,7 @@ CLOCK_INPUT = range(0, 3)
 CLOCK_OUTPUT = range(-8, 9)
 HIGHEST = 2e9
 
-# two tones share a bin within this fraction of it
+# a tone lies on a bin within this fraction of a bin
 SAME_BIN = 1e-6
 
 
