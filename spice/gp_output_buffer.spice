@@ -2,9 +2,9 @@
 .subckt gp_output_buffer readout out ibias vdd vss
 
 * follower, body tied to its source in its own n-well
-* 720 um at 2.2 mA gives about 22 mS at ff_hot in moderate inversion, for the output side's noise;
-* its gate-drain overlap (about 60 fF) is not bootstrapped and keeps the readout node within 0.25 pF
-xfol vss readout out out sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=144 ad=104.4 as=105.85 pd=41.76 ps=52.34
+* 640 um at 2.2 mA gives about 21 mS at ff_hot in moderate inversion, for the output side's noise.
+* Its gate-drain overlap (about 50 fF) is not bootstrapped, so it is no wider: the readout node stays within 0.25 pF
+xfol vss readout out out sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=94.25 pd=37.12 ps=47.7
 
 * current source mirrored from the 100 uA reference in 6 um fingers
 * 47 fingers against 2 give about 2.2 mA at tt, because the diode sits at 0.45 V more drain-source voltage than the source
@@ -18,7 +18,7 @@ xrf ibias bias vss sky130_fd_pr__res_high_po w=0.35 l=107
 xcf bias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
-* out also carries the follower's n-well, about 105 fF to the substrate at 720 um
-cwout out vss 125f
+* out also carries the follower's n-well, about 95 fF to the substrate at 640 um
+cwout out vss 115f
 cwbias bias vss 8f
 .ends gp_output_buffer
