@@ -1,11 +1,24 @@
 """Parallel transistor fingers of a Magic-extracted netlist, merged into one device each."""
 
+import re
 import sys
 from pathlib import Path
+
+# Magic writes a size of 1000 or more with a scale letter (as=1.31938k)
+SCALES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SIZE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[kmunpf])?", re.IGNORECASE)
 
 
 class FingerError(Exception):
     pass
+
+
+def size(text):
+    match = SIZE.fullmatch(text)
+    if not match:
+        raise ValueError(text)
+    number, scale = match.groups()
+    return float(number) * (SCALES[scale.lower()] if scale else 1.0)
 
 
 def logical_lines(text):
@@ -33,7 +46,7 @@ def transistor(words):
     for word in words[words.index(model) + 1:]:
         key, equals, value = word.partition("=")
         try:
-            sizes[key.lower()] = float(value)
+            sizes[key.lower()] = size(value)
         except ValueError:
             raise FingerError(f"{words[0]}: not a size: {word!r}") from None
         if not equals:

@@ -52,6 +52,15 @@ def test_other_devices_stay_apart():
     assert "C0 y vss 1.5e-15" in text and text.rstrip().endswith(".ends cell")
 
 
+def test_scaled_sizes_are_read():
+    # Magic gives one finger the whole net's diffusion, in thousands of um2
+    text = EXTRACTED.replace("as=0.9 ps=6 w=3", "as=1.31938k ps=8.45244k w=3")
+    nodes, sizes = devices(merge(text))["X0"]
+    assert float(sizes["ad"]) == pytest.approx(1319.38 + 0.4 + 0.4)
+    assert float(sizes["pd"]) == pytest.approx(8452.44 + 2 + 2)
+    assert float(sizes["as"]) == pytest.approx(1.5)
+
+
 def test_merging_twice_changes_nothing():
     once = merge(EXTRACTED)
     assert merge(once) == once
@@ -64,6 +73,7 @@ def test_merging_twice_changes_nothing():
         ("X9 y a vss vss sky130_fd_pr__nfet_01v8 w=1", "no l"),
         ("X9 y a vss vss sky130_fd_pr__nfet_01v8 w=1x l=0.15", "not a size"),
         ("X9 y a vss vss sky130_fd_pr__nfet_01v8 w l=0.15", "not a size"),
+        ("X9 y a vss vss sky130_fd_pr__nfet_01v8 w=1kk l=0.15", "not a size"),
     ],
 )
 def test_garbled_transistors_fail(line, message):
