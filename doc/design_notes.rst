@@ -198,3 +198,18 @@ Spur tones on clock harmonics
 -----------------------------
 
 The first transistor point of the input frequency sweep was at 1.40 GHz, where the baseband is 100 MHz. Every spur tone (m f2 plus or minus 100 MHz) then falls on a multiple of 100 MHz, where the clocks' own products lie, and the worst spur read -25.1 dBc (the 1.5 GHz clock at the 1500 MHz spur bin), against -40.8 dBc in the model, which has no clock feedthrough. The transistor points were moved to 1.425, 1.45 and 1.475 GHz, whose spur tones miss the clock products. The model's curve keeps 1.40 GHz, where other ideal products of the model also land on the spur tones.
+
+Trunk width and the switch pitch
+--------------------------------
+
+The first path trunks took the switches' own pitch of 4.19 um, which leaves 3.29 um of met3 and met4 between the vss shields. The layout script's count then gave 0.486 ohm from path 0's source strap to its units, too close to the 0.5 ohm limit, and the trunk alone took 0.27 ohm of it. A wider pitch makes room for wider trunks, but between 4.7 and 6.5 um the gate wires could not be drawn, because the fold of ph3 ran into another wire. At 6.9 um (5.8 um trunks) the folds fit again and each gate wire's met3 is 21.16 um in place of 23.87 um.
+
+Wide metal on the trunks and the rf feed
+----------------------------------------
+
+The first drawing of the wide trunks, the rf bar and its feed kept 0.3 um from their neighbours, which both decks reject beside metal over 3 um wide (0.4 um on met3 and met4, 0.28 um on met2). Every gap beside them is now 0.4 um, and the drain strap and the source pads are 0.28 um apart. Magic also flagged 32 MiM cap contacts narrower than 0.32 um where a via4 array landed on a unit's plate, because it reads a via3 on capm that a via4 covers in part as a narrower contact. Each unit's via3 array now leaves out the area under its via4s, which keeps the capm, and so the capacitor, as it was. The inner units' branches first lay 1.0 um above the channel's upper met5 track where both cross the middle of the array, and now lie 1.6 um above it.
+
+Coupling between the paths through the branches
+-----------------------------------------------
+
+With 3.1 um met5 branches along their whole length, the extraction put 10.8 to 14.2 fF between each pair of paths, against 0.8 to 2.5 fF with the earlier met3 trunks, most of it where a branch crosses the other trunks. Between their landings the branches are now 1.6 um wide, which gives 7.9 to 10.1 fF. A branch that would leave a neck shorter than the met5 spacing keeps its full width. Every pair of paths crosses four times, so the coupling is 9.8 to 10.1 fF for each of the four pairs of neighbouring paths and 7.9 and 8.3 fF for the two opposite pairs, which adds capacitance without favouring a path. The current-weighted resistance of each path rose from 0.32 to 0.38 ohm.

@@ -29,6 +29,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -41,6 +43,7 @@ LAYERS = {
     "met2_label": (69, 5),
     "met3_label": (70, 5),
     "met4_label": (71, 5),
+    "met5_label": (72, 5),
 }
 
 UNITS = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
@@ -803,11 +806,32 @@ def phase_gen(layout):
 # rows of the common-centroid array from the top; letters are paths in port order
 PATTERN = ("ABCD", "CDAB", "BADC", "DCBA")
 
-# met4 track of each column in a row channel, counted down from the caps above; this
-# order lets every tab drop to its track without meeting another column's wire
-TRACK = {1: 0, 2: 1, 0: 2, 3: 3}
-
 SWITCHES = "gp_input_switches"
+
+# sheet resistance in ohm per square and resistance of one cut in ohm, typical corner, from the
+# extract section (style ngspice) of the kit's Magic tech file, libs.tech/magic/sky130A.tech,
+# whose resist and contact lines are in milliohm (its m3c is via2)
+SHEET = {"met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"via2": 3.41, "via3": 3.41, "via4": 0.38}
+ROUTE_LIMIT = 0.5     # ohm, rf pin to a switch's drain strap and a source strap to its array
+
+# cut, spacing, and enclosure by the metal below and by the metal above
+VIAS = {"via2": (0.20, 0.20, 0.085, 0.065), "via3": (0.20, 0.20, 0.09, 0.065),
+        "via4": (0.80, 0.80, 0.19, 0.31)}
+
+# trunks and branches
+TRUNK = 5.80          # met3 and met4 trunk; it sets the switch pitch, wider than the switch needs
+SHIELD = 0.30         # vss shield at every slot boundary, met3 and met4
+TRUNK_SPACE = 0.40    # beside metal over 3 um wide (m3.3c, m4.5a)
+CAPM_KEEP = 1.34      # unrelated met3 to capm (capm.11)
+BRANCH = 3.10         # met5 branch where it lands: two rows of via4 on its trunk
+NECK = 1.60           # met5 branch between its landings, narrow where it crosses the other trunks (m5.1)
+M5_SPACE = 1.60       # m5.2
+CHANNEL_EDGE = 0.50   # met5 track to the units above and below
+RISER = 5.00          # met5 over a unit's corner or edge, holding its via4 array
+PAD_RISE = 1.50       # source pad above the tap ladder
+RF_LOW = 0.60         # rf bar above the gate pins' via1 pads
+STITCH = 1.00         # via3 spacing along a trunk
 
 
 def um(value):
@@ -831,8 +855,9 @@ class Canvas:
     def text(self, layer, string, x, y):
         self.cell.shapes(self.index[layer]).insert(db.Text(string, db.Trans(um(x), um(y))))
 
-    def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """Centred array of square cuts filling a box; returns how many."""
+    def cuts(self, layer, x0, y0, x1, y1, size, space, avoid=()):
+        """Centred array of square cuts filling a box, leaving out any that overlap a box of
+        avoid; returns how many."""
         low_x, low_y, high_x, high_y = um(x0), um(y0), um(x1), um(y1)
         side, pitch = um(size), um(size + space)
         if high_x - low_x < side or high_y - low_y < side:
@@ -842,11 +867,16 @@ class Canvas:
         start_x = low_x + ((high_x - low_x - (columns - 1) * pitch - side) // 10) * 5
         start_y = low_y + ((high_y - low_y - (rows - 1) * pitch - side) // 10) * 5
         shapes = self.cell.shapes(self.index[layer])
+        keep = [db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3])) for box in avoid]
+        count = 0
         for column in range(columns):
             for row in range(rows):
                 x, y = start_x + column * pitch, start_y + row * pitch
-                shapes.insert(db.Box(x, y, x + side, y + side))
-        return columns * rows
+                cut = db.Box(x, y, x + side, y + side)
+                if not any(cut.overlaps(box) for box in keep):
+                    shapes.insert(cut)
+                    count += 1
+        return count
 
 
 def cut_line(room, size, space):
@@ -857,10 +887,12 @@ def cut_line(room, size, space):
     return count, snap((room - used) / 2)
 
 
-def mim(canvas, x, y, width, length):
-    """cap_mim_m3_1 from (x, y): capm, its via3 array and the met4 plate, which it returns; met3 is drawn apart."""
+def mim(canvas, x, y, width, length, avoid=()):
+    """cap_mim_m3_1 from (x, y): capm, its via3 array and the met4 plate, which it returns; met3 is
+    drawn apart. The via3s leave out the boxes of avoid, where via4s land on the plate, because
+    Magic reads a via3 on capm that a via4 covers in part as a contact narrower than it allows."""
     canvas.rect("capm", x, y, x + width, y + length)
-    canvas.cuts("via3", x + 0.285, y + 0.285, x + width - 0.285, y + length - 0.285, 0.2, 0.2)
+    canvas.cuts("via3", x + 0.285, y + 0.285, x + width - 0.285, y + length - 0.285, 0.2, 0.2, avoid)
     return canvas.rect("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
 
 
@@ -933,18 +965,64 @@ def same_size(parts, word):
     return found
 
 
+def field(canvas, via, box, margin_x=None, margin_y=None, space=None):
+    """Cuts of one via layer filling a box in which both of its metals lie; returns the count."""
+    size, least, below, above = VIAS[via]
+    space = least if space is None else space
+    edge = max(below, above)
+    margin_x = edge if margin_x is None else margin_x
+    margin_y = edge if margin_y is None else margin_y
+    x0, y0, x1, y1 = box
+    return canvas.cuts(via, x0 + margin_x, y0 + margin_y, x1 - margin_x, y1 - margin_y, size, space)
+
+
+def along(layers, length, width):
+    """Resistance of a straight run of stitched layers, taken in parallel."""
+    return abs(length) / width / sum(1 / SHEET[layer] for layer in layers)
+
+
+def through(via, count):
+    return CUT[via] / count
+
+
+def parallel(*resistances):
+    return 1 / sum(1 / value for value in resistances)
+
+
+def weighted(root, per_um, start, taps):
+    """Series resistance of a trunk that feeds equal units at taps (height, branch resistance):
+    the one that dissipates as much when every unit takes the same current. Also returns the
+    resistance to the farthest unit and that unit's index in taps."""
+    order = sorted(range(len(taps)), key=lambda k: taps[k][0])
+    count = len(taps)
+    total, y = root, start
+    for rank, k in enumerate(order):
+        height, branch = taps[k]
+        if height < start:
+            raise LayoutError("a tap lies below the trunk's root")
+        total += per_um * (height - y) * ((count - rank) / count) ** 2 + branch / count ** 2
+        y = height
+    reach = [root + per_um * (height - start) + branch for height, branch in taps]
+    far = max(range(count), key=lambda k: reach[k])
+    return total, reach[far], far
+
+
 def switch_bank(layout):
     """gp_input_switches: the four switches at the bottom middle, under the array of path
-    capacitors, with the common-mode resistors under its left half. Besides the cell's
-    shapes, it records the gate pins (gates), the middle of the rf bar (rf), the switches'
-    tap ladder (ladder) and the lowest vss shield on met4 (shield), all in the cell's um."""
+    capacitors, with the common-mode resistors under its bottom row. Besides the cell's
+    shapes, it records the gate pins (gates), the rf pin (rf), the rf feed (feed), the switches'
+    tap ladder (ladder), a strip of the vss bottom plate that a met4 riser may land on from
+    below (ground), and the pieces of every rf and path route with their resistance (routes),
+    all in the cell's um."""
     parts = devices("gp_input_switches.spice", SWITCHES)
     switches = same_size(parts, "nfet_01v8_lvt")
     units = same_size(parts, "cap_mim_m3_1")
     resistors = same_size(parts, "res_high_po")
 
     # nets from the schematic: a switch is drain, gate, source, body
-    switch_list = sorted(switches.values(), key=lambda part: part["nodes"][2])
+    switch_list = sorted(switches.items(), key=lambda item: item[1]["nodes"][2])
+    names = [name for name, _ in switch_list]
+    switch_list = [part for _, part in switch_list]
     paths = [part["nodes"][2] for part in switch_list]
     phases = [part["nodes"][1] for part in switch_list]
     rf = switch_list[0]["nodes"][0]
@@ -966,163 +1044,200 @@ def switch_bank(layout):
     cell = layout.create_cell(SWITCHES)
     canvas = Canvas(layout, cell)
 
-    # switch slot: diffusion, 0.34 um to the ladder, then a shared tap strip
+    # switch slot: diffusion, at least 0.34 um to the ladder, then a shared tap strip; each
+    # trunk with its shields takes one slot, so every trunk rises straight from its switch
     device_cell, terminals = mos(layout, switch["model"], switch["w"], switch["l"], switch["nf"], gate="bottom")
     span = terminals["width"]
     finger = terminals["finger"]
     strip = 0.34
-    slot = snap(span + 2 * 0.34 + strip)
+    slot = snap(max(span + 2 * 0.34 + strip, TRUNK + SHIELD + 2 * TRUNK_SPACE))
+    trunk = snap(slot - SHIELD - 2 * TRUNK_SPACE)
     below = snap(0.35 - terminals["extent"].bottom)
 
-    # the array, from its lower left corner at the origin of x
+    # the array, from its lower left corner at the origin of x; the outer trunks' met3 keeps
+    # CAPM_KEEP from the inner columns
     side_x, side_y = unit["w"], unit["l"]
     column_gap = 1.5
-    channel = 4.6
-    # trunks alternate with vss shields in a slot of the bottom plate; unrelated met3
-    # keeps 1.34 um from any capm (Magic's capm.11), so the slot edge stands 1 um off
-    trunk_width, shield_width, trunk_space = 0.5, 0.3, 0.35
-    trunk_pitch = trunk_width + shield_width + 2 * trunk_space
-    slot_half = snap((3 * trunk_pitch + trunk_width) / 2 + 0.45)
-    middle_gap = snap(2 * (slot_half + 1.0))
     margin = 0.5
+    middle_gap = snap(2 * (2 * slot - SHIELD / 2 - TRUNK_SPACE + CAPM_KEEP))
     column_x = [margin, margin + side_x + column_gap]
     column_x += [column_x[1] + side_x + middle_gap, column_x[1] + 2 * side_x + middle_gap + column_gap]
     column_x = [snap(value) for value in column_x]
     array_width = snap(column_x[3] + side_x + margin)
     centre = snap(column_x[1] + side_x + middle_gap / 2)
+    channel = snap(2 * CHANNEL_EDGE + 2 * BRANCH + M5_SPACE)
     row_pitch = snap(side_y + channel)
 
     # heights of the switch band, from the gate pins at y = 0
-    rf_bar = (1.0, 1.8)
     ladder_bottom = 2.4
     diff_y = snap(ladder_bottom + strip + below)
+    middle = snap(diff_y + finger / 2)
     ladder_top = snap(diff_y + finger + 0.34 + strip)
-    node_low = snap(ladder_top + 0.4)
-    jog_inner = snap(node_low + 1.2)
-    jog_outer = snap(jog_inner + 1.0)
-    array_y = snap(jog_outer + trunk_width / 2 + 0.8)
+    pad_top = snap(ladder_top + PAD_RISE)
+    array_y = snap(pad_top + 0.3)
+    # drain side below the middle of the fingers, source side above, 0.4 apart on met3 and met4
+    drain_top = snap(middle - 0.2)
+    source_bottom = snap(middle + 0.2)
 
     switch_x = [snap(centre + (k - 1.5) * slot) for k in range(4)]
-    trunk_x = [snap(centre + (k - 1.5) * trunk_pitch) for k in range(4)]
+    bounds = [snap(centre + (k - 2) * slot) for k in range(5)]
 
     # switches in their tap ladder
-    ladder_left = snap(switch_x[0] - slot / 2 - strip / 2)
-    ladder_right = snap(switch_x[3] + slot / 2 + strip / 2)
-    rungs = [snap(switch_x[k] + slot / 2) for k in range(3)]
-    ladder = tap_ladder(canvas, ladder_left, ladder_bottom, ladder_right, ladder_top, rungs, strip)
-    cell.ladder = db.DBox(ladder_left, ladder_bottom, ladder_right, ladder_top)
+    ladder = tap_ladder(canvas, snap(bounds[0] - strip / 2), ladder_bottom, snap(bounds[4] + strip / 2),
+                        ladder_top, bounds[1:4], strip)
+    cell.ladder = db.DBox(bounds[0] - strip / 2, ladder_bottom, bounds[4] + strip / 2, ladder_top)
 
-    drop_half = 0.4
-    drawn_switches = []
     cell.gates = {}
+    sources = []
     for k, x in enumerate(switch_x):
         left = snap(x - span / 2)
         cell.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(db.Vector(um(left), um(diff_y)))))
-        moved = {}
-        for name in ("source", "drain"):
-            moved[name + "s"] = [terminals["sd"][j].moved(db.DVector(left, diff_y)) for j in terminals[name]]
-        device = {name: [(box.left, box.bottom, box.right, box.top) for box in boxes] for name, boxes in moved.items()}
-        gate_box = terminals["gate"].moved(db.DVector(left, diff_y))
-        device["gate"] = (gate_box.left, gate_box.bottom, gate_box.right, gate_box.top)
-        low = diff_y + 0.06
-        middle = diff_y + finger / 2
-        high = diff_y + finger - 0.06
-        # drains on the lower met2 strap, sources on the upper
-        straps = {}
-        for name, columns, y0, y1 in (("drain", device["drains"], low, middle - 0.2),
-                                      ("source", device["sources"], middle + 0.2, high)):
-            cut_low = max(y0, columns[0][1] + 0.085)
-            cut_high = min(y1, columns[0][3] - 0.085)
-            for column in columns:
-                canvas.cuts("via", column[0] + 0.055, cut_low, column[2] - 0.055, cut_high, 0.15, 0.17)
-            straps[name] = canvas.rect("met2", device["sources"][0][0], cut_low - 0.085,
-                                       device["sources"][-1][2], cut_high + 0.085)
-
-        # drain strap down to the rf bar on met3
-        drain = straps["drain"]
-        canvas.rect("met3", x - drop_half, rf_bar[0], x + drop_half, drain[3])
-        canvas.cuts("via2", x - drop_half + 0.065, drain[1] + 0.085, x + drop_half - 0.065, drain[3] - 0.085, 0.2, 0.2)
+        columns = {name: [terminals["sd"][j].moved(db.DVector(left, diff_y)) for j in terminals[name]]
+                   for name in ("source", "drain")}
+        for name, low, high in (("drain", diff_y + 0.085, middle - 0.2), ("source", middle + 0.2, diff_y + finger - 0.085)):
+            for column in columns[name]:
+                canvas.cuts("via", column.left + 0.055, low, column.right - 0.055, high, 0.15, 0.17)
+        sources.append(canvas.rect("met2", x - trunk / 2, middle + 0.14, x + trunk / 2, pad_top))
 
         # gate strip straight down to its pin
-        gate = device["gate"]
-        canvas.rect("met1", x - 0.15, 0, x + 0.15, gate[3])
+        gate = terminals["gate"].moved(db.DVector(left, diff_y))
+        canvas.rect("met1", x - 0.15, 0, x + 0.15, gate.top)
         canvas.rect("met1", x - 0.2, 0, x + 0.2, 0.6)
         canvas.text("met1_label", phases[k], x, 0.3)
         cell.gates[phases[k]] = db.DPoint(x, 0.3)
 
-        drawn_switches.append(straps)
+    # rf: one drain strap across the bank under a met3 and met4 bar, through fields of via2
+    # and via3 over each switch's slot
+    canvas.rect("met2", bounds[0], diff_y, bounds[4], middle - 0.14)
+    # met5 of the feed stays M5_SPACE under the bottom row's branches
+    feed_left = snap(bounds[4] + 0.75)
+    feed_top = snap(array_y - 0.4)
+    feed_top5 = snap(array_y + CHANNEL_EDGE - M5_SPACE)
+    for layer in ("met3", "met4"):
+        canvas.rect(layer, bounds[0], RF_LOW, feed_left, drain_top)
+        canvas.rect(layer, feed_left, RF_LOW, array_width, feed_top)
+    canvas.rect("met5", feed_left, RF_LOW, array_width, feed_top5)
+    drains = {"via2": [], "via3": []}
+    for k in range(4):
+        low, high = bounds[k] + 0.015, bounds[k + 1] - 0.015
+        drains["via2"].append(field(canvas, "via2", (low, diff_y, high, middle - 0.18)))
+        drains["via3"].append(field(canvas, "via3", (low, RF_LOW, high, drain_top)))
+    feed = (feed_left, RF_LOW, array_width, feed_top)
+    feed_cuts = field(canvas, "via4", (feed_left, RF_LOW, array_width, feed_top5))
+    field(canvas, "via3", feed)
+    cell.feed = db.DBox(*feed)
+    cell.feed_top5 = feed_top5
+    pin = db.DPoint(snap(array_width - 0.5), snap((RF_LOW + feed_top) / 2))
+    canvas.text("met4_label", rf, pin.x, pin.y)
+    cell.rf = pin
 
-    canvas.rect("met3", switch_x[0] - drop_half, rf_bar[0], switch_x[3] + drop_half, rf_bar[1])
-    canvas.text("met3_label", rf, centre, (rf_bar[0] + rf_bar[1]) / 2)
-    cell.rf = db.DPoint(centre, (rf_bar[0] + rf_bar[1]) / 2)
+    # the ladder's end verticals to the outer shields; pads lean outward, off the trunks
+    for metal, lean in ((ladder[0], -1), (ladder[-1], 1)):
+        x = (metal[0] + metal[2]) / 2
+        y = snap(metal[3] - 0.16)
+        canvas.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        canvas.rect("via2", x + lean * 0.05 - 0.1, y - 0.1, x + lean * 0.05 + 0.1, y + 0.1)
+        canvas.rect("met2", min(x - 0.16, x + lean * 0.235), y - 0.185, max(x + 0.16, x + lean * 0.235), y + 0.185)
+        canvas.rect("met3", min(x - lean * 0.15, x + lean * 0.35), y - 0.25, max(x - lean * 0.15, x + lean * 0.35), y + 0.25)
 
-    # array rows bottom up, each with its channel underneath
+    # array rows bottom up, each with its channel underneath: per row the outer units' branches
+    # run left on the lower met5 track and right on the upper, the inner units' at the height
+    # of the units, and each rises onto its unit's corner or edge
     rows = list(reversed(PATTERN))
-    track_y = {}
-    wires = {k: [] for k in range(4)}
+    taps = {k: [] for k in range(4)}
     for r, letters in enumerate(rows):
-        cap_y = snap(array_y + r * row_pitch + channel)
+        base = snap(array_y + r * row_pitch)
+        cap_y = snap(base + channel)
+        tracks = (snap(base + CHANNEL_EDGE + BRANCH / 2), snap(base + CHANNEL_EDGE + 1.5 * BRANCH + M5_SPACE))
+        heights = (snap(cap_y + M5_SPACE - CHANNEL_EDGE + BRANCH / 2),
+                   snap(cap_y + M5_SPACE - CHANNEL_EDGE + 1.5 * BRANCH + M5_SPACE))
         for c, letter in enumerate(letters):
             path = "ABCD".index(letter)
-            plate = mim(canvas, column_x[c], cap_y, side_x, side_y)
-            middle_x = snap(column_x[c] + side_x / 2)
-            y_track = snap(cap_y + 0.195 - 0.4 - 0.25 - TRACK[c] * 0.9)
-            canvas.rect("met4", middle_x - 0.25, y_track - 0.25, middle_x + 0.25, plate[1] + 0.5)
-            canvas.rect("met4", min(middle_x, trunk_x[path]) - 0.25, y_track - 0.25,
-                        max(middle_x, trunk_x[path]) + 0.25, y_track + 0.25)
-            canvas.rect("via3", trunk_x[path] - 0.1, y_track - 0.1, trunk_x[path] + 0.1, y_track + 0.1)
-            wires[path].append(y_track)
-        track_y[r] = cap_y
+            x = switch_x[path]
+            leftward = c < 2
+            outer = c in (0, 3)
+            y = tracks[0 if leftward else 1] if outer else heights[0 if leftward else 1]
+            plate_bottom = snap(cap_y + 0.195)
+            edge = snap(column_x[c] + side_x - 0.195 if leftward else column_x[c] + 0.195)
+            inward = snap(edge - RISER if leftward else edge + RISER)
+            left, right = min(edge, inward), max(edge, inward)
+            landing = (left, plate_bottom, right, snap(cap_y + RISER)) if outer else \
+                (left, y - BRANCH / 2, right, y + BRANCH / 2)
+            mim(canvas, column_x[c], cap_y, side_x, side_y, [(landing[0] - 0.2, landing[1] - 0.2,
+                                                              landing[2] + 0.2, landing[3] + 0.2)])
+            # the branch overhangs its trunk enough to enclose the via4s
+            end = snap(x + trunk / 2 + 0.15 if leftward else x - trunk / 2 - 0.15)
+            # a neck shorter than the met5 spacing would leave a notch, so it keeps the full width
+            gap = (x - trunk / 2 - 0.15 - right) if leftward else (left - x - trunk / 2 - 0.15)
+            width = BRANCH if gap < M5_SPACE else NECK
+            canvas.rect("met5", x - trunk / 2 - 0.15, y - BRANCH / 2, x + trunk / 2 + 0.15, y + BRANCH / 2)
+            canvas.rect("met5", inward, y - width / 2, end, y + width / 2)
+            canvas.rect("met5", left, y - BRANCH / 2, right, y + BRANCH / 2)
+            tap = field(canvas, "via4", (x - trunk / 2, y - BRANCH / 2, x + trunk / 2, y + BRANCH / 2),
+                        margin_x=VIAS["via4"][2])
+            run = along(["met5"], x - (edge + inward) / 2, width)
+            if outer:
+                canvas.rect("met5", left, y - BRANCH / 2, right, landing[3])
+                run += along(["met5"], (landing[1] + landing[3]) / 2 - y, RISER)
+            onto = field(canvas, "via4", landing)
+            branch = through("via4", tap) + run + through("via4", onto)
+            taps[path].append((y, branch, (PATTERN.index(letters), c)))
 
-        # vss shields on met4: one between side by side units, one under the tracks
+        # vss shields on met4 between side by side units
         for c in (0, 2):
             middle_x = snap((column_x[c] + side_x + column_x[c + 1]) / 2)
             canvas.rect("met4", middle_x - 0.5, cap_y + 0.195, middle_x + 0.5, cap_y + side_y - 0.195)
             canvas.cuts("via3", middle_x - 0.335, cap_y + 1, middle_x + 0.335, cap_y + side_y - 1, 0.2, 1.8)
-        # the two wires from one side share the channel over the inner unit, so the
-        # track left empty between them on that side carries vss
-        for track, low, high in ((1, column_x[1] + side_x / 2 - 1, trunk_x["ABCD".index(letters[2])] - 0.65),
-                                 (2, trunk_x["ABCD".index(letters[0])] + 0.65, column_x[2] + side_x / 2 + 1)):
-            y_free = snap(cap_y + 0.195 - 0.4 - 0.25 - track * 0.9)
-            canvas.rect("met4", snap(low), y_free - 0.25, snap(high), y_free + 0.25)
-            if track == 1:
-                canvas.cuts("via3", snap(low) + 0.3, y_free - 0.1, centre - slot_half - 0.5, y_free + 0.1, 0.2, 1.8)
-            else:
-                canvas.cuts("via3", centre + slot_half + 0.5, y_free - 0.1, snap(high) - 0.3, y_free + 0.1, 0.2, 1.8)
-        y_shield = snap(cap_y + 0.195 - 0.4 - 4 * 0.9 - 0.25)
-        shield = canvas.rect("met4", margin, y_shield - 0.25, array_width - margin, y_shield + 0.25)
-        if r == 0:
-            cell.shield = db.DBox(*shield)
-        for low, high in ((margin + 0.5, centre - slot_half - 0.5), (centre + slot_half + 0.5, array_width - margin - 0.5)):
-            canvas.cuts("via3", low, y_shield - 0.1, high, y_shield + 0.1, 0.2, 1.8)
-    trunk_top = max(max(values) for values in wires.values()) + 0.25
+
+    # trunks: met3 and met4, stitched, from each switch's source pad to the highest tap
+    trunk_top = snap(max(y for values in taps.values() for y, _, _ in values) + BRANCH / 2)
+    slot_top = snap(trunk_top + 0.4)
+    cell.routes = {"rf": {}, "paths": {}}
+    for k, x in enumerate(switch_x):
+        pad = field(canvas, "via2", (x - trunk / 2, middle + 0.18, x + trunk / 2, pad_top))
+        for layer in ("met3", "met4"):
+            canvas.rect(layer, x - trunk / 2, source_bottom, x + trunk / 2, trunk_top)
+        field(canvas, "via3", (x - trunk / 2, source_bottom, x + trunk / 2, trunk_top), space=STITCH)
+        canvas.text("met3_label", paths[k], x, snap(pad_top - 0.5))
+        # the pad's via2s in parallel, behind the met2 of half the pad's height
+        root = through("via2", pad) + along(["met2"], (pad_top - middle) / 2, trunk)
+        start = (middle + pad_top) / 2
+        total, far, index = weighted(root, along(["met3", "met4"], 1, trunk), start,
+                                     [(y, branch) for y, branch, _ in taps[k]])
+        cell.routes["paths"][paths[k]] = {"weighted": total, "farthest": far, "unit": taps[k][index][2],
+                                         "trunk_um": trunk_top - start}
+        cell.routes["rf"][names[k]] = [
+            ("met3, met4 and met5 feed", parallel(along(["met3", "met4"], pin.x - feed_left, feed_top - RF_LOW),
+                                                  along(["met5"], pin.x - feed_left, feed_top5 - RF_LOW))),
+            (f"{feed_cuts} via4 in the feed", through("via4", feed_cuts)),
+            ("met3 and met4 bar", along(["met3", "met4"], feed_left - x, drain_top - RF_LOW)),
+            (f"{drains['via3'][k]} via3", through("via3", drains["via3"][k])),
+            (f"{drains['via2'][k]} via2", through("via2", drains["via2"][k])),
+        ]
+
+    # shields at the slot boundaries: the outer ones on met3 up to the bottom plate, whose slot
+    # edge carries on for them, the inner ones on met3 to the top of the slot, and all on met4
+    # to pads above it that land on the plate
+    for k, x in enumerate(bounds):
+        outer = k in (0, 4)
+        canvas.rect("met3", x - SHIELD / 2, source_bottom, x + SHIELD / 2, array_y if outer else slot_top)
+        canvas.rect("met4", x - SHIELD / 2, source_bottom, x + SHIELD / 2, slot_top + 0.8)
+        canvas.rect("met4", x - 0.25, slot_top + 0.2, x + 0.25, slot_top + 0.8)
+        canvas.rect("via3", x - 0.1, slot_top + 0.4, x + 0.1, slot_top + 0.6)
 
     # bottom plate: one met3 sheet, slotted up the middle for the trunks
     array_top = snap(array_y + 4 * row_pitch + margin)
-    slot_top = snap(track_y[3] + 0.5)
     sheet = db.Region(db.Box(um(0), um(array_y), um(array_width), um(array_top)))
-    sheet -= db.Region(db.Box(um(centre - slot_half), um(array_y), um(centre + slot_half), um(slot_top)))
-    for k in range(3):
-        middle = snap((trunk_x[k] + trunk_x[k + 1]) / 2)
-        sheet += db.Region(db.Box(um(middle - shield_width / 2), um(array_y), um(middle + shield_width / 2), um(slot_top)))
+    sheet -= db.Region(db.Box(um(bounds[0] + SHIELD / 2), um(array_y), um(bounds[4] - SHIELD / 2), um(slot_top)))
     sheet.merge()
     canvas.region("met3", sheet)
-    canvas.text("met3_label", ground, 1.0, array_y + 0.5)
+    canvas.text("met3_label", ground, 1.0, array_y + 0.25)
+    cell.ground = db.DBox(margin, array_y, snap(bounds[0] - 1.0), snap(array_y + 0.45))
 
-    # trunks, jogging out to the switch pitch under the array
-    for k in range(4):
-        jog = jog_outer if k in (0, 3) else jog_inner
-        canvas.rect("met3", trunk_x[k] - 0.25, jog - 0.25, trunk_x[k] + 0.25, trunk_top)
-        canvas.rect("met3", min(trunk_x[k], switch_x[k]) - 0.25, jog - 0.25,
-                    max(trunk_x[k], switch_x[k]) + 0.25, jog + 0.25)
-        canvas.rect("met3", switch_x[k] - 0.4, node_low, switch_x[k] + 0.4, jog + 0.25)
-        canvas.cuts("via2", switch_x[k] - 0.335, node_low + 0.065, switch_x[k] + 0.335, node_low + 0.735, 0.2, 0.2)
-        canvas.text("met3_label", paths[k], switch_x[k], node_low + 0.4)
-
-    # common-mode resistors under the array's left half, stacked
+    # common-mode resistors under the bottom row's left half, stacked
     resistor_pitch = 2.0
     resistor_left = 1.5
-    resistor_y = [snap(array_y + 1.0 + k * resistor_pitch) for k in range(4)]
+    resistor_y = [snap(array_y + channel + 1.0 + k * resistor_pitch) for k in range(4)]
     drawn = []
     for k in range(4):
         drawn.append(high_po(canvas, resistor_left, resistor_y[k] - resistor["w"] / 2, resistor["w"], resistor["l"]))
@@ -1140,25 +1255,13 @@ def switch_bank(layout):
         canvas.rect("met1", common_x, head[1], head[2], head[3])
     canvas.text("met1_label", common, common_x, 0.3)
 
-    # sources up on met2 to the trunk node and on to each resistor's right head
-    for k, straps in enumerate(drawn_switches):
-        x = switch_x[k]
-        source = straps["source"]
+    # sources up on met2 under their trunks to each resistor's right head
+    for k, x in enumerate(switch_x):
         y = resistor_y[k]
-        canvas.rect("met2", x - 0.4, source[3] - 0.1, x + 0.4, y + 0.4)
+        canvas.rect("met2", x - 0.4, pad_top - 0.1, x + 0.4, y + 0.4)
         canvas.cuts("via", x - 0.345, y - 0.25, x + 0.345, y + 0.25, 0.15, 0.17)
         head = drawn[k]["heads"][1]
         canvas.rect("met1", min(x - 0.4, head[0]), y - 0.3, max(x + 0.4, head[2]), y + 0.3)
-
-    # ladder to the bottom plate through met3 straps at both ends
-    for metal in (ladder[0], ladder[-1]):
-        x = (metal[0] + metal[2]) / 2
-        low = snap(diff_y + 0.2)
-        high = snap(diff_y + finger - 0.2)
-        canvas.cuts("via", metal[0] + 0.055, low + 0.085, metal[2] - 0.055, high - 0.085, 0.15, 0.17)
-        canvas.rect("met2", x - 0.3, low, x + 0.3, high)
-        canvas.cuts("via2", x - 0.26, low + 0.085, x + 0.26, high - 0.085, 0.2, 0.2)
-        canvas.rect("met3", x - 0.3, low, x + 0.3, array_y + 0.5)
 
     return cell
 
@@ -1330,27 +1433,21 @@ def input_core(layout):
     ends = {net: switches_trans * point for net, point in gates.items()}
     top.lengths = gate_wires(top, starts, ends, rows)
     top.generator = generator
-    layout.update()
-    extent = top.dbbox()
+    canvas = Canvas(layout, top)
 
-    # vss: the generator's ring up its left side to the bank's lowest shield
+    # vss: the generator's strap up its left side to the bottom plate of the array
     straps = [box.transformed(generator_trans) for box in generator.vss_straps]
     strap = max(straps, key=lambda box: box.top)
-    shield = switches.shield.transformed(switches_trans)
-    if not (shield.left <= strap.left and strap.left + W4 <= shield.right):
-        raise LayoutError("the generator's vss ring is not under the bank's shield")
-    rect(top, "met4", strap.left, strap.bottom, strap.left + W4, shield.top)
+    ground = switches.ground.transformed(switches_trans)
+    if not (ground.left <= strap.left and strap.left + W4 <= ground.right):
+        raise LayoutError("the generator's vss strap does not reach the array's bottom plate")
+    rect(top, "met4", strap.left, strap.bottom, strap.left + W4, ground.top)
+    field(canvas, "via3", (strap.left, ground.bottom, strap.left + W4, ground.top))
 
-    # rf: met4 from the middle of the bar out to the right edge
-    # it turns up past the switches, so that it does not run along the gate wires below
-    rf = switches_trans * switches.rf
-    band = switches.ladder.transformed(switches_trans)
-    x_turn = snap(band.right + 1.0)
-    via3(top, rf.x, rf.y)
-    rect(top, "met4", rf.x - PAD3 / 2, rf.y - PAD3, x_turn + PAD3, rf.y + PAD3)
-    rect(top, "met4", x_turn - PAD3, rf.y - PAD3, x_turn + PAD3, band.top + PAD3)
-    rect(top, "met4", x_turn - PAD3, band.top - PAD3, extent.right, band.top + PAD3)
-    label(top, "met4_label", switches_nets["rf"], extent.right - 0.4, band.top)
+    layout.update()
+    if abs(switches.dbbox().transformed(switches_trans).right - top.dbbox().right) > 1e-6:
+        raise LayoutError("the rf feed does not reach the core's right edge")
+    top.routes = switches.routes
 
     promote_labels(top, generator, generator_trans, generator_name, generator_nets)
     promote_labels(top, switches, switches_trans, switches_name, switches_nets)
@@ -1363,23 +1460,53 @@ def write(cell, path):
     cell.layout().write(str(path), options)
 
 
+def resistances(core):
+    """Print the rf and path routes' resistance and stop when one exceeds ROUTE_LIMIT."""
+    routes = core.routes
+    print(f"series resistance by the kit's sheet and via values, limit {ROUTE_LIMIT} ohm:")
+    worst = []
+    for name, pieces in routes["rf"].items():
+        total = sum(value for _, value in pieces)
+        worst.append((total, f"rf to {name}"))
+        print(f"  rf pin to {name}'s drain strap: {total:.3f} ohm (" +
+              ", ".join(f"{what} {value:.3f}" for what, value in pieces) + ")")
+    print("  the feed enters the rf bar at its right end, so the switches further left see more of it")
+    for path, route in routes["paths"].items():
+        worst.append((route["weighted"], f"{path} to its array"))
+        row, column = route["unit"]
+        print(f"  {path} source strap to its four units: {route['weighted']:.3f} ohm, current-weighted; "
+              f"{route['farthest']:.3f} ohm to the farthest (row {row}, column {column} from the top left)")
+    values = [route["weighted"] for route in routes["paths"].values()]
+    print(f"  the four trunks are alike ({next(iter(routes['paths'].values()))['trunk_um']:.1f} um of met3 and met4); "
+          f"the paths' units lie in different rows, so their taps differ in height and their "
+          f"current-weighted values by {max(values) - min(values):.3f} ohm")
+    over = [what for value, what in worst if value > ROUTE_LIMIT]
+    if over:
+        raise LayoutError(f"over {ROUTE_LIMIT} ohm: {', '.join(over)}")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.dbu = DBU
-    core = input_core(layout)
-    for cell in (core.generator, core):
-        path = OUT / f"{cell.name}.gds"
-        write(cell, path)
-        box = cell.dbbox()
-        print(f"{path}: {box.width():.2f} x {box.height():.2f} um")
-    print("clock wires of gp_phase_gen:")
-    for net, parts in core.generator.lengths.items():
-        print(f"  {net}: " + ", ".join(f"{k} {v:.2f}" for k, v in parts.items()))
-    print("gate wires of gp_input_core:")
-    for net, parts in sorted(core.lengths.items()):
-        print(f"  {net}: met2 {parts['met2']:.3f}, met3 {parts['met3']:.3f}, "
-              f"{parts['via2']} via2, {parts['via1']} via1")
+    try:
+        core = input_core(layout)
+        resistances(core)
+        for cell in (core.generator, core):
+            path = OUT / f"{cell.name}.gds"
+            write(cell, path)
+            box = cell.dbbox()
+            print(f"{path}: {box.width():.2f} x {box.height():.2f} um")
+        print("clock wires of gp_phase_gen:")
+        for net, parts in core.generator.lengths.items():
+            print(f"  {net}: " + ", ".join(f"{k} {v:.2f}" for k, v in parts.items()))
+        print("gate wires of gp_input_core:")
+        for net, parts in sorted(core.lengths.items()):
+            print(f"  {net}: met2 {parts['met2']:.3f}, met3 {parts['met3']:.3f}, "
+                  f"{parts['via2']} via2, {parts['via1']} via1")
+    except LayoutError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
