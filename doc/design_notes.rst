@@ -213,3 +213,8 @@ Coupling between the paths through the branches
 -----------------------------------------------
 
 With 3.1 um met5 branches along their whole length, the extraction put 10.8 to 14.2 fF between each pair of paths, against 0.8 to 2.5 fF with the earlier met3 trunks, most of it where a branch crosses the other trunks. Between their landings the branches are now 1.6 um wide, which gives 7.9 to 10.1 fF. A branch that would leave a neck shorter than the met5 spacing keeps its full width. Every pair of paths crosses four times, so the coupling is 9.8 to 10.1 fF for each of the four pairs of neighbouring paths and 7.9 and 8.3 fF for the two opposite pairs, which adds capacitance without favouring a path. The current-weighted resistance of each path rose from 0.32 to 0.38 ohm.
+
+Contacts at the ptap ring's corners
+-----------------------------------
+
+The first ptap ring round the generator carried its licons along each horizontal side to the ends of the tap, where the li1 of the side, 0.17 um high, enclosed the last licon by nothing at the corner (li.5 in both decks). The licons of every side now stop 0.2 um short of the corners, which the li1 of both sides covers.

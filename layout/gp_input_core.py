@@ -1269,7 +1269,8 @@ def switch_bank(layout):
 # gp_input_core
 
 CORE = "gp_input_core"
-ROW_START = 0.60    # generator edge to the lowest met3 row of the gate wires
+RING_GAP = 0.30     # generator's edge to the ptap ring's tap
+ROW_START = 1.50    # generator edge to the lowest met3 row of the gate wires, beyond the ring
 ROW_PITCH = 0.70    # via2 pads on neighbouring rows keep 0.33 apart
 ROW_GAP = 2.00      # folded wires' upper row to the straight wires' row
 GATE_RISE = 1.20    # straight wires' row to the gate pins
@@ -1389,9 +1390,41 @@ def gate_wires(cell, starts, ends, rows):
     return lengths
 
 
+def via_column(cell, x, y):
+    """via, via2 and via3 stacked from met1 to met4, with their met2 and met3 pads."""
+    square(cell, "via", x, y, VIA1)
+    square(cell, "met2", x, y, PAD2)
+    square(cell, "via2", x, y, VIA2)
+    square(cell, "met3", x, y, 0.5)
+    square(cell, "via3", x, y, VIA3)
+
+
+def ring(cell, box):
+    """A p+ tap ring with li1, mcon and met1 round box, RING_GAP outside it; returns the box
+    through the middle of its sides."""
+    offset = RING_GAP + RAIL_H / 2
+    left, bottom = snap(box.left - offset), snap(box.bottom - offset)
+    right, top = snap(box.right + offset), snap(box.top + offset)
+    for layer, half in (("tap", TAP_H / 2), ("psdm", TAP_H / 2 + IMPLANT), ("li1", LICON / 2), ("met1", RAIL_H / 2)):
+        for y in (bottom, top):
+            rect(cell, layer, left - half, y - half, right + half, y + half)
+        for x in (left, right):
+            rect(cell, layer, x - half, bottom - half, x + half, top + half)
+    # contacts: the horizontal sides take the corners
+    for size, pitch, margin, layer in ((LICON, LICON_PITCH, 0.12, "licon"), (MCON, MCON_PITCH, 0.1, "mcon")):
+        for y in (bottom, top):
+            for x in centres(right - left - 2 * 0.2, size, pitch, 0):
+                square(cell, layer, left + 0.2 + x, y, size)
+        for x in (left, right):
+            for y in centres(top - bottom - 2 * 0.4, size, pitch, 0):
+                square(cell, layer, x, bottom + 0.4 + y, size)
+    return db.DBox(left, bottom, right, top)
+
+
 def input_core(layout):
     """gp_input_core: gp_phase_gen under gp_input_switches, mirrored about its diagonal so
-    that the phase outputs face the switch gates, with the gate wires in the gap between."""
+    that the phase outputs face the switch gates, with the gate wires in the gap between and a
+    ptap ring round the generator."""
     _, parts = subcircuit("gp_input_core.spice", CORE)
     generator_name, generator_nets = placed(parts, "gp_phase_gen", "gp_phase_gen.spice")
     switches_name, switches_nets = placed(parts, SWITCHES, "gp_input_switches.spice")
@@ -1400,7 +1433,7 @@ def input_core(layout):
     layout.update()
     top = layout.create_cell(CORE)
 
-    # generator turned, phase outputs along its top edge
+    # generator turned, phase outputs along its top edge and clock inputs along its bottom edge
     turn = db.DTrans(db.DTrans.M45)
     generator_box = generator.dbbox().transformed(turn)
     outputs = {net: turn * point for net, point in generator.outputs.items()}
@@ -1409,6 +1442,12 @@ def input_core(layout):
     gates = switches.gates
     if set(gates) != set(outputs):
         raise LayoutError(f"phases {sorted(outputs)} against switch gates {sorted(gates)}")
+    inputs = {}
+    for shape in generator.shapes(layout.layer(*LAYERS["met3_label"])).each():
+        if shape.is_text():
+            inputs[shape.dtext.string] = turn * db.DPoint(shape.dtext.x, shape.dtext.y)
+    if len(inputs) != 4 or any(abs(point.y - generator_box.bottom) > 0.5 for point in inputs.values()):
+        raise LayoutError(f"clock inputs {sorted(inputs)} are not the generator's four met3 pins on its edge")
 
     # switches centred so the two outermost wires run equally far
     offsets = [gates[net].x - outputs[net].x for net in outputs]
@@ -1422,8 +1461,10 @@ def input_core(layout):
     lift = snap(row + GATE_RISE - pins_y.pop())
     switches_box = switches.dbbox().moved(db.DVector(shift, lift))
 
-    # core origin at the lower left
-    corner = db.DVector(-min(generator_box.left, switches_box.left), -min(generator_box.bottom, switches_box.bottom))
+    # core origin at the lower left, outside the ring
+    outside = RING_GAP + RAIL_H / 2 + TAP_H / 2 + IMPLANT
+    boxes = (generator_box.enlarged(db.DVector(outside, outside)), switches_box)
+    corner = db.DVector(-min(box.left for box in boxes), -min(box.bottom for box in boxes))
     generator_trans = db.DTrans(corner) * turn
     switches_trans = db.DTrans(corner + db.DVector(shift, lift))
     top.insert(db.DCellInstArray(generator.cell_index(), generator_trans))
@@ -1433,6 +1474,7 @@ def input_core(layout):
     ends = {net: switches_trans * point for net, point in gates.items()}
     top.lengths = gate_wires(top, starts, ends, rows)
     top.generator = generator
+    band = ring(top, generator.dbbox().transformed(generator_trans))
     canvas = Canvas(layout, top)
 
     # vss: the generator's strap up its left side to the bottom plate of the array
@@ -1443,6 +1485,13 @@ def input_core(layout):
         raise LayoutError("the generator's vss strap does not reach the array's bottom plate")
     rect(top, "met4", strap.left, strap.bottom, strap.left + W4, ground.top)
     field(canvas, "via3", (strap.left, ground.bottom, strap.left + W4, ground.top))
+    via_column(top, strap.left + W4 / 2, band.top)
+
+    # clock inputs across the ring to the core's bottom edge
+    for pin, point in inputs.items():
+        x = snap(point.x + corner.x)
+        rect(top, "met3", x - W3 / 2, 0, x + W3 / 2, snap(point.y + corner.y + 0.2))
+        label(top, "met3_label", generator_nets.get(pin, pin), x, 0.3)
 
     layout.update()
     if abs(switches.dbbox().transformed(switches_trans).right - top.dbbox().right) > 1e-6:
