@@ -30,6 +30,22 @@ layout:
 		$(PYTHON) -m gaspath.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
+# gp_decap's capacitance and series resistance at 1.5 GHz from its schematic at each corner
+# (name, process section, temperature, supply), outside CI
+DECAP_CORNERS := tt,tt,27,1.8 ss_cold,ss,-20,1.7 ff_hot,ff,85,1.9
+
+.PHONY: decap
+decap:
+	@mkdir -p build/decap; status=0; \
+	for corner in $(DECAP_CORNERS); do \
+		set -- $$(echo $$corner | tr , ' '); \
+		sed -e "s|@PDK_ROOT@|$$PDK_ROOT|; s|@PROCESS@|$$2|; s|@TEMP@|$$3|; s|@VDD@|$$4|" layout/decap.sp > build/decap/$$1.sp; \
+		(cd build/decap && ngspice -b $$1.sp > $$1.log 2>&1) || status=1; \
+		figures=$$(grep -E "^(c_pf|esr_model_ohm|esr_channel_ohm) = [-+0-9.e]+$$" build/decap/$$1.log); \
+		echo "$$1:" $$figures; \
+		[ $$(echo "$$figures" | grep -c =) -eq 3 ] || { echo "decap: $$1 printed no figures, see build/decap/$$1.log"; status=1; }; \
+	done; exit $$status
+
 # the committed picture of the core, drawn from the GDS that layout writes
 picture: layout
 	$(PYTHON) layout/picture.py build/gds/gp_input_core.gds doc/gp_input_core.png 800

@@ -218,3 +218,13 @@ Contacts at the ptap ring's corners
 -----------------------------------
 
 The first ptap ring round the generator carried its licons along each horizontal side to the ends of the tap, where the li1 of the side, 0.17 um high, enclosed the last licon by nothing at the corner (li.5 in both decks). The licons of every side now stop 0.2 um short of the corners, which the li1 of both sides covers.
+
+Clock inputs across the decoupling block
+----------------------------------------
+
+The decoupling block needs about 7,400 um2 of gate, far more than the 40 um high band beside the generator holds, so it sits under the generator, where the four clock inputs leave it. The first drawing ran the two inputs of each pair straight across the block 0.3 um apart, as they leave the generator. The extraction then put 30.6 fF on each clock input against 5.2 fF before, 12.7 fF of it between the two inputs of a pair, which counts twice for inputs that swing in opposite directions. Behind the bench's 100 ohm this slowed the receivers' input edges, all four input phases narrowed, and core_halfheight at ss_cold went from 0.132% to 0.203%. Each input now steps 2 um away from its partner before it crosses the block, which leaves 26.9 fF on each input with 3.0 fF between the pair, and core_halfheight at ss_cold is 0.175%.
+
+Supply joins of the decoupling block
+------------------------------------
+
+The met4 join from the block's vss column to the generator's vss strap first ended exactly at the corner where the generator's upright and lying vss straps meet. Magic's rule for metal beside wide met4 (met4.5a) grows a 0.4 um halo round the wide join, and at that corner the halo fell into two pieces touching at one point, which Magic reports as spaced 0 um apart. The joins now abut the lower ends of the straps. Magic also gives the whole vss diffusion of the block to one finger and writes it as as=1.31938k, which stopped the finger merger until it read SPICE scale letters.

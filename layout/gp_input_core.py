@@ -596,7 +596,7 @@ def via_stack(cell, x, y, count=3):
 
 def phase_gen(layout):
     """The top cell gp_phase_gen, recording where its phases leave (outputs) and its met4 vss
-    straps (vss_straps)."""
+    and vdd straps (vss_straps, vdd_straps)."""
     top = layout.create_cell("gp_phase_gen")
     sl = phase_slice(layout)
     receiver = clock_receiver(layout, "gp_clock_receiver", (0, 1, 3, 2))
@@ -786,9 +786,11 @@ def phase_gen(layout):
     low_vdd = min(pos[k] * pitch for k in range(4)) + sl.vdd_y
     high_vss = max(pos[k] * pitch for k in range(4)) + sl.vss_y
     # both receiver straps pass over all four inputs, so that each input sees both rails alike
-    rect(top, "met4", x_svdd - W4 / 2, low_vdd - 0.3, x_svdd + W4 / 2, y_top + W4 / 2)
-    rect(top, "met4", x_rvdd - W4 / 2, y_low, x_rvdd + W4 / 2, y_top + W4 / 2)
-    rect(top, "met4", x_rvdd - W4 / 2, y_top - W4 / 2, x_svdd + W4 / 2, y_top + W4 / 2)
+    top.vdd_straps = [
+        rect(top, "met4", x_svdd - W4 / 2, low_vdd - 0.3, x_svdd + W4 / 2, y_top + W4 / 2),
+        rect(top, "met4", x_rvdd - W4 / 2, y_low, x_rvdd + W4 / 2, y_top + W4 / 2),
+        rect(top, "met4", x_rvdd - W4 / 2, y_top - W4 / 2, x_svdd + W4 / 2, y_top + W4 / 2),
+    ]
     top.vss_straps = [
         rect(top, "met4", x_svss - W4 / 2, y_bot - W4 / 2, x_svss + W4 / 2, high_vss + 0.3),
         rect(top, "met4", x_rvss - W4 / 2, y_bot - W4 / 2, x_rvss + W4 / 2, y_high),
@@ -1266,6 +1268,122 @@ def switch_bank(layout):
     return cell
 
 
+# gp_decap
+
+DECAP = "gp_decap"
+DECAP_STRAP = 3.0     # met4 over every tap rail and gate row
+DECAP_COLUMN = 4.0    # met4 column at each side, vss on the left and vdd on the right
+DECAP_SIDE = 0.6      # rows to a column
+LANE_KEEP = 0.8       # via stacks keep this far from a clock input that crosses the block
+
+
+class Decap:
+    """gp_decap: pairs of nfet rows, one schematic device a row, that share a row of gate
+    contacts between them and a substrate tap rail with each neighbouring pair. The gates are
+    on vdd and every source, drain and body on vss. Met4 straps over the rails (vss) and the
+    gate rows (vdd) reach a column at the block's left (vss) and right (vdd) side.
+
+    The size is known from the schematic alone (width, height); draw() takes the x of the
+    clock inputs that will cross the block on met3, which its via stacks keep clear of."""
+
+    def __init__(self, filename="gp_decap.spice"):
+        ports, _ = subcircuit(filename, DECAP)
+        if len(ports) != 2:
+            raise LayoutError(f"{DECAP}: ports {ports}, the layout draws vdd and vss")
+        self.vdd, self.vss = ports
+        devs = devices(filename, DECAP)
+        for name, dev in devs.items():
+            if dev["model"] != "sky130_fd_pr__nfet_01v8":
+                raise LayoutError(f"{DECAP}: {name} is {dev['model']}, the rows are drawn as nfet_01v8")
+            if dev["nodes"] != [self.vss, self.vdd, self.vss, self.vss]:
+                raise LayoutError(f"{DECAP}: {name} has nodes {dev['nodes']}, the layout expects gate on "
+                                  f"{self.vdd} and the rest on {self.vss}")
+        sizes = {(dev["w"], dev["l"], dev["nf"]) for dev in devs.values()}
+        if len(sizes) != 1:
+            raise LayoutError(f"{DECAP}: the rows differ in size: {sorted(sizes)}")
+        if len(devs) % 2:
+            raise LayoutError(f"{DECAP}: {len(devs)} rows, the layout draws them in pairs")
+        w, self.l, self.nf = sizes.pop()
+        self.finger = snap(w / self.nf)
+        if abs(self.finger * self.nf - w) > 0.01 * w:
+            raise LayoutError(f"{DECAP}: w {w} nf {self.nf} does not fit the 5 nm grid within 1%")
+        self.pairs = len(devs) // 2
+        self.row_width = snap(2 * SD_END + self.nf * self.l + (self.nf - 1) * SD_IN)
+        self.x_row = snap(DECAP_COLUMN + DECAP_SIDE)
+        self.width = snap(2 * self.x_row + self.row_width)
+        # tap rail to the first row, the row, and on to the middle of the gate contacts
+        self.half = snap(TAP_H / 2 + TAP_GAP + self.finger + GATE_LICON["n"] + LICON / 2)
+        self.rails = [snap(DECAP_STRAP / 2 + j * 2 * self.half) for j in range(self.pairs + 1)]
+        self.height = snap(self.rails[-1] + DECAP_STRAP / 2)
+        self.gate_area = len(devs) * w * self.l
+
+    def draw(self, layout, lanes):
+        cell = layout.create_cell(DECAP)
+        l, nf, finger, x_row = self.l, self.nf, self.finger, self.x_row
+        right = snap(x_row + self.row_width)
+        if any(not x_row + LANE_KEEP <= x <= right - LANE_KEEP for x in lanes):
+            raise LayoutError(f"{DECAP}: a clock input crosses the block outside its rows")
+        fingers = [snap(x_row + SD_END + k * (l + SD_IN)) for k in range(nf)]
+        mids = [snap(x + l / 2) for x in fingers]
+        columns = [snap(x_row + SD_CENTRE + k * (l + SD_IN)) for k in range(nf + 1)]
+        stacks = [x for x in mids if all(abs(x - lane) >= LANE_KEEP for lane in lanes)]
+
+        def stack(x, y):
+            square(cell, "via", x, y, VIA1)
+            square(cell, "met2", x, y, PAD2)
+            square(cell, "via2", x, y, VIA2)
+            square(cell, "met3", x, y, 0.5)
+            square(cell, "via3", x, y, VIA3)
+
+        for y in self.rails:
+            tap_strip(cell, "p", x_row - 0.3, right + 0.3, y)
+            for x in stacks:
+                stack(x, y)
+            rect(cell, "met4", 0, y - DECAP_STRAP / 2, right + DECAP_SIDE - 0.4, y + DECAP_STRAP / 2)
+
+        for j in range(self.pairs):
+            low, high = self.rails[j], self.rails[j + 1]
+            a = snap(low + TAP_H / 2 + TAP_GAP)
+            contact = snap(low + self.half)
+            b = snap(contact + GATE_LICON["n"] + LICON / 2)
+            rect(cell, "diff", x_row, a, right, a + finger)
+            rect(cell, "diff", x_row, b, right, b + finger)
+            rect(cell, "nsdm", x_row - IMPLANT, a - IMPLANT, right + IMPLANT, b + finger + IMPLANT)
+            for x in fingers:
+                rect(cell, "poly", x, a - ENDCAP, x + l, b + finger + ENDCAP)
+
+            # gate contacts: two a finger, joined on poly, li1 and met1
+            rect(cell, "poly", fingers[0], contact - 0.165, fingers[-1] + l, contact + 0.165)
+            rect(cell, "npc", fingers[0], contact - 0.185, fingers[-1] + l, contact + 0.185)
+            for x in mids:
+                for dx in (-0.17, 0.17):
+                    square(cell, "licon", x + dx, contact, LICON)
+                for dx in (-0.18, 0.18):
+                    square(cell, "mcon", x + dx, contact, MCON)
+            rect(cell, "li1", mids[0] - 0.335, contact - LICON / 2, mids[-1] + 0.335, contact + LICON / 2)
+            rect(cell, "met1", mids[0] - 0.325, contact - 0.145, mids[-1] + 0.325, contact + 0.145)
+            for x in stacks:
+                stack(x, contact)
+            rect(cell, "met4", x_row - DECAP_SIDE + 0.4, contact - DECAP_STRAP / 2, self.width, contact + DECAP_STRAP / 2)
+
+            # sources and drains, each strap down or up to its rail
+            for x in columns:
+                for bottom in (a, b):
+                    for y in centres(finger, LICON, LICON_PITCH, 0.08):
+                        square(cell, "licon", x, bottom + y, LICON)
+                    for y in centres(finger, MCON, MCON_PITCH, 0.09):
+                        square(cell, "mcon", x, bottom + y, MCON)
+                    rect(cell, "li1", x - LICON / 2, bottom, x + LICON / 2, bottom + finger)
+                rect(cell, "met1", x - STRAP1 / 2, low + RAIL_H / 2 - 0.01, x + STRAP1 / 2, a + finger - 0.01)
+                rect(cell, "met1", x - STRAP1 / 2, b + 0.01, x + STRAP1 / 2, high - RAIL_H / 2 + 0.01)
+
+        rect(cell, "met4", 0, 0, DECAP_COLUMN, self.height)
+        rect(cell, "met4", self.width - DECAP_COLUMN, 0, self.width, self.height)
+        cell.vss_column = db.DBox(0, 0, DECAP_COLUMN, self.height)
+        cell.vdd_column = db.DBox(self.width - DECAP_COLUMN, 0, self.width, self.height)
+        return cell
+
+
 # gp_input_core
 
 CORE = "gp_input_core"
@@ -1274,6 +1392,8 @@ ROW_START = 1.50    # generator edge to the lowest met3 row of the gate wires, b
 ROW_PITCH = 0.70    # via2 pads on neighbouring rows keep 0.33 apart
 ROW_GAP = 2.00      # folded wires' upper row to the straight wires' row
 GATE_RISE = 1.20    # straight wires' row to the gate pins
+DECAP_GAP = 1.00    # ring to the decoupling block
+SPREAD = 2.00       # each line of a clock pair steps this far aside before crossing the block
 
 
 def subcircuit(filename, name):
@@ -1421,15 +1541,30 @@ def ring(cell, box):
     return db.DBox(left, bottom, right, top)
 
 
+def clear_of(generator, trans, box, straps):
+    """Stop if a met4 shape of the placed generator other than straps overlaps box."""
+    layout = generator.layout()
+    for shape in generator.shapes(layout.layer(*LAYERS["met4"])).each():
+        placed_box = shape.dbox.transformed(trans)
+        if placed_box.overlaps(box) and not any(placed_box == strap for strap in straps):
+            raise LayoutError(f"a supply connection at {box} meets the generator's met4 at {placed_box}")
+
+
 def input_core(layout):
     """gp_input_core: gp_phase_gen under gp_input_switches, mirrored about its diagonal so
-    that the phase outputs face the switch gates, with the gate wires in the gap between and a
-    ptap ring round the generator."""
+    that the phase outputs face the switch gates, with the gate wires in the gap between, a ptap
+    ring round the generator and the decoupling block gp_decap under it. The clock inputs cross
+    the block on met3 to the core's bottom edge."""
     _, parts = subcircuit("gp_input_core.spice", CORE)
     generator_name, generator_nets = placed(parts, "gp_phase_gen", "gp_phase_gen.spice")
     switches_name, switches_nets = placed(parts, SWITCHES, "gp_input_switches.spice")
+    _, decap_nets = placed(parts, DECAP, "gp_decap.spice")
     generator = phase_gen(layout)
     switches = switch_bank(layout)
+    decap = Decap()
+    supplies = {decap_nets[decap.vdd]: generator_nets.get("vdd"), decap_nets[decap.vss]: generator_nets.get("vss")}
+    if any(outside != inside for outside, inside in supplies.items()):
+        raise LayoutError(f"{DECAP} is joined to the generator's vdd and vss, the schematic ties it to {sorted(supplies)}")
     layout.update()
     top = layout.create_cell(CORE)
 
@@ -1461,25 +1596,44 @@ def input_core(layout):
     lift = snap(row + GATE_RISE - pins_y.pop())
     switches_box = switches.dbbox().moved(db.DVector(shift, lift))
 
-    # core origin at the lower left, outside the ring
+    # decoupling centred under the generator, beyond the ring; the two inputs of a pair lie 0.3 um
+    # apart, so each steps SPREAD aside, away from its partner, before crossing the block
     outside = RING_GAP + RAIL_H / 2 + TAP_H / 2 + IMPLANT
-    boxes = (generator_box.enlarged(db.DVector(outside, outside)), switches_box)
+    decap_left = snap(generator_box.center().x - decap.width / 2)
+    decap_bottom = snap(generator_box.bottom - RING_GAP - RAIL_H - DECAP_GAP - decap.height)
+    order = sorted(inputs, key=lambda pin: inputs[pin].x)
+    lanes = {}
+    for left, right in (order[0:2], order[2:4]):
+        if inputs[right].x - inputs[left].x > 2 * SPREAD:
+            raise LayoutError(f"clock inputs {left} and {right} are not a pair side by side")
+        lanes[left] = snap(inputs[left].x - SPREAD)
+        lanes[right] = snap(inputs[right].x + SPREAD)
+    decap_cell = decap.draw(layout, [x - decap_left for x in lanes.values()])
+    decap_box = db.DBox(decap_left, decap_bottom, decap_left + decap.width, decap_bottom + decap.height)
+
+    # core origin at the lower left
+    boxes = (generator_box.enlarged(db.DVector(outside, outside)), switches_box, decap_box)
     corner = db.DVector(-min(box.left for box in boxes), -min(box.bottom for box in boxes))
     generator_trans = db.DTrans(corner) * turn
     switches_trans = db.DTrans(corner + db.DVector(shift, lift))
+    decap_trans = db.DTrans(corner + db.DVector(decap_left, decap_bottom))
     top.insert(db.DCellInstArray(generator.cell_index(), generator_trans))
     top.insert(db.DCellInstArray(switches.cell_index(), switches_trans))
+    top.insert(db.DCellInstArray(decap_cell.cell_index(), decap_trans))
     rows = [snap(y + corner.y) for y in (low, high, row)]
     starts = {net: generator_trans * point for net, point in generator.outputs.items()}
     ends = {net: switches_trans * point for net, point in gates.items()}
     top.lengths = gate_wires(top, starts, ends, rows)
     top.generator = generator
-    band = ring(top, generator.dbbox().transformed(generator_trans))
+    top.decap = decap
+    placed_generator = generator.dbbox().transformed(generator_trans)
+    band = ring(top, placed_generator)
     canvas = Canvas(layout, top)
 
     # vss: the generator's strap up its left side to the bottom plate of the array
-    straps = [box.transformed(generator_trans) for box in generator.vss_straps]
-    strap = max(straps, key=lambda box: box.top)
+    vss_straps = [box.transformed(generator_trans) for box in generator.vss_straps]
+    vdd_straps = [box.transformed(generator_trans) for box in generator.vdd_straps]
+    strap = max(vss_straps, key=lambda box: box.top)
     ground = switches.ground.transformed(switches_trans)
     if not (ground.left <= strap.left and strap.left + W4 <= ground.right):
         raise LayoutError("the generator's vss strap does not reach the array's bottom plate")
@@ -1487,11 +1641,37 @@ def input_core(layout):
     field(canvas, "via3", (strap.left, ground.bottom, strap.left + W4, ground.top))
     via_column(top, strap.left + W4 / 2, band.top)
 
-    # clock inputs across the ring to the core's bottom edge
+    # decoupling: each side column up and across into the generator's strap on that side
+    joins = {}
+    for column, straps, edge in ((decap_cell.vss_column, vss_straps, "left"), (decap_cell.vdd_column, vdd_straps, "right")):
+        column = column.transformed(decap_trans)
+        sides = [box for box in straps if box.height() > box.width()]
+        if not sides:
+            raise LayoutError(f"the generator has no upright met4 strap of the supply on its {edge}")
+        side = min(sides, key=lambda box: box.left) if edge == "left" else max(sides, key=lambda box: box.right)
+        # the join abuts the strap's end, so that no corner of it meets the strap's own corner
+        up = db.DBox(column.left, column.top - 1.0, column.right, side.bottom)
+        across = db.DBox(min(column.left, side.left), column.top + 0.5, max(column.right, side.right), side.bottom)
+        for box in (up, across):
+            clear_of(generator, generator_trans, box, straps)
+            rect(top, "met4", box.left, box.bottom, box.right, box.top)
+        joins[edge] = across
+    # the ring's left side to vss where the vss join crosses it
+    across = joins["left"]
+    if not across.left + 0.3 <= band.left <= across.right - 0.3:
+        raise LayoutError("the vss join does not cross the ptap ring")
+    for y in (band.bottom, snap(band.bottom + 1.0)):
+        if across.bottom + 0.3 <= y <= across.top - 0.3:
+            via_column(top, band.left, y)
+
+    # clock inputs down to the core's bottom edge across the decoupling block
+    step = snap(decap_bottom + decap.height + DECAP_GAP / 2 + corner.y)
     for pin, point in inputs.items():
-        x = snap(point.x + corner.x)
-        rect(top, "met3", x - W3 / 2, 0, x + W3 / 2, snap(point.y + corner.y + 0.2))
-        label(top, "met3_label", generator_nets.get(pin, pin), x, 0.3)
+        x, lane = snap(point.x + corner.x), snap(lanes[pin] + corner.x)
+        rect(top, "met3", x - W3 / 2, step - W3 / 2, x + W3 / 2, snap(point.y + corner.y + 0.2))
+        rect(top, "met3", min(x, lane) - W3 / 2, step - W3 / 2, max(x, lane) + W3 / 2, step + W3 / 2)
+        rect(top, "met3", lane - W3 / 2, 0, lane + W3 / 2, step + W3 / 2)
+        label(top, "met3_label", generator_nets.get(pin, pin), lane, 0.3)
 
     layout.update()
     if abs(switches.dbbox().transformed(switches_trans).right - top.dbbox().right) > 1e-6:
@@ -1553,6 +1733,9 @@ def main():
         for net, parts in sorted(core.lengths.items()):
             print(f"  {net}: met2 {parts['met2']:.3f}, met3 {parts['met3']:.3f}, "
                   f"{parts['via2']} via2, {parts['via1']} via1")
+        decap = core.decap
+        print(f"{DECAP}: {2 * decap.pairs} rows of {decap.nf} fingers of {decap.finger:g} by {decap.l:g} um, "
+              f"{decap.gate_area:.0f} um2 of gate, {decap.width:.2f} x {decap.height:.2f} um")
     except LayoutError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 * gaspath
 .include gp_phase_gen.spice
 .include gp_input_switches.spice
+.include gp_decap.spice
 .include gp_input_core.spice
 .include gp_output_switches.spice
 .include gp_output_buffer.spice
