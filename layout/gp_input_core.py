@@ -1012,10 +1012,10 @@ def weighted(root, per_um, start, taps):
 def switch_bank(layout):
     """gp_input_switches: the four switches at the bottom middle, under the array of path
     capacitors, with the common-mode resistors under its bottom row. Besides the cell's
-    shapes, it records the gate pins (gates), the rf pin (rf), the rf feed (feed), the switches'
-    tap ladder (ladder), a strip of the vss bottom plate that a met4 riser may land on from
-    below (ground), and the pieces of every rf and path route with their resistance (routes),
-    all in the cell's um."""
+    shapes, it records the gate pins (gates), the rf pin (rf), the switches' tap ladder
+    (ladder), a strip of the vss bottom plate that a met4 riser may land on from below
+    (ground), and the pieces of every rf and path route with their resistance (routes), all
+    in the cell's um."""
     parts = devices("gp_input_switches.spice", SWITCHES)
     switches = same_size(parts, "nfet_01v8_lvt")
     units = same_size(parts, "cap_mim_m3_1")
@@ -1090,7 +1090,6 @@ def switch_bank(layout):
     cell.ladder = db.DBox(bounds[0] - strip / 2, ladder_bottom, bounds[4] + strip / 2, ladder_top)
 
     cell.gates = {}
-    sources = []
     for k, x in enumerate(switch_x):
         left = snap(x - span / 2)
         cell.insert(db.CellInstArray(device_cell.cell_index(), db.Trans(db.Vector(um(left), um(diff_y)))))
@@ -1099,7 +1098,7 @@ def switch_bank(layout):
         for name, low, high in (("drain", diff_y + 0.085, middle - 0.2), ("source", middle + 0.2, diff_y + finger - 0.085)):
             for column in columns[name]:
                 canvas.cuts("via", column.left + 0.055, low, column.right - 0.055, high, 0.15, 0.17)
-        sources.append(canvas.rect("met2", x - trunk / 2, middle + 0.14, x + trunk / 2, pad_top))
+        canvas.rect("met2", x - trunk / 2, middle + 0.14, x + trunk / 2, pad_top)
 
         # gate strip straight down to its pin
         gate = terminals["gate"].moved(db.DVector(left, diff_y))
@@ -1127,8 +1126,6 @@ def switch_bank(layout):
     feed = (feed_left, RF_LOW, array_width, feed_top)
     feed_cuts = field(canvas, "via4", (feed_left, RF_LOW, array_width, feed_top5))
     field(canvas, "via3", feed)
-    cell.feed = db.DBox(*feed)
-    cell.feed_top5 = feed_top5
     pin = db.DPoint(snap(array_width - 0.5), snap((RF_LOW + feed_top) / 2))
     canvas.text("met4_label", rf, pin.x, pin.y)
     cell.rf = pin
