@@ -24,7 +24,8 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 |---|---|---|
 | gp_input_switches | spice/gp_input_switches.spice | four 18 um nfet_01v8_lvt switches (46 ohm), four 3.5 pF path capacitors of four 0.875 pF cap_mim_m3_1 units each, four 40 kohm res_high_po to vcm |
 | gp_phase_gen | spice/gp_phase_gen.spice | two differential clock receivers and four identical NAND2 slices with tapered buffers, drawn by layout/gp_input_core.py |
-| gp_input_core | spice/gp_input_core.spice | gp_phase_gen and gp_input_switches, phase nets ph0..ph3, drawn by layout/gp_input_core.py |
+| gp_decap | spice/gp_decap.spice | 59 pF of supply decoupling, 14 rows of nfet_01v8 with the gate on vdd and the rest on vss |
+| gp_input_core | spice/gp_input_core.spice | gp_phase_gen, gp_input_switches and gp_decap, phase nets ph0..ph3, drawn by layout/gp_input_core.py |
 | gp_output_switches | spice/gp_output_switches.spice | four switches of the input size and one res_high_po from readout to vcm |
 | gp_output_buffer | spice/gp_output_buffer.spice | pfet_01v8 follower at 1.18 mA, 25:2 mirror with a filtered gate |
 | gaspath | spice/gaspath.spice | the top, included by the testbenches |
@@ -47,7 +48,29 @@ gp_input_core and gp_phase_gen are drawn by one klayout.db script, layout/gp_inp
 
 ![gp_input_core](doc/gp_input_core.png)
 
-The four path capacitors form a 4 x 4 common-centroid array of 0.875 pF MIM units (top of the picture), each path's four units at mirrored positions about the array's centre, with matched met4 taps to a met3 trunk per path. The four switches sit side by side below it on one rf bar fed from its middle, and the res_high_po resistors to vcm are straight. The phase generator (bottom) has its four slices as one cell placed by translation, one receiver cell for both clock pairs, every receiver output reaching its A and B inputs by branches of equal length on the same layers, and four gate wires of equal length and layers to the switches. The script checks these equalities and stops when one fails. Clock and gate nets run on metal1 and above, because the capacitance-only extraction cannot see their resistance. The picture is made by `make picture`.
+The four path capacitors form a 4 x 4 common-centroid array of 0.875 pF MIM units (top of the picture), each path's four units at mirrored positions about the array's centre. The four switches sit side by side below the array at a 6.9 um pitch, so that each path's trunk, 5.8 um of stitched met3 and met4 between vss shields, rises straight from its switch up the middle of the array. A met5 branch with via4 arrays at both ends reaches each unit's plate, the outer units' along the channels between the rows and the inner units' across the middle. Every pair of paths crosses four times, so the coupling is alike for each pair of neighbouring paths and for both opposite pairs. The drains share one met2 strap under a met3 and met4 bar, which a met3, met4 and met5 feed joins from the rf pin at the right edge. The res_high_po resistors to vcm are straight and lie under the bottom row.
+
+The phase generator (middle) has its four slices as one cell placed by translation, one receiver cell for both clock pairs, every receiver output reaching its A and B inputs by branches of equal length on the same layers, and four gate wires of equal length and layers to the switches. A ptap ring runs round it, between it and the switches. Under it, gp_decap holds 14 rows of 40 nfet_01v8 fingers of 6.6 by 2 um, whose met4 straps join the generator's vss and vdd straps at its lower corners. The four clock inputs cross the block on met3 to the core's bottom edge, the two inputs of each pair 4.6 um apart. Every placement follows the generator's drawn extent. The script checks these equalities and stops when one fails. Clock and gate nets run on metal1 and above, because the capacitance-only extraction cannot see their resistance. The picture is made by `make picture`.
+
+Because the extraction has no resistance either, `make layout` prints the series resistance of the rf and path routes, counted from the drawn widths, lengths and via counts with the typical sheet and via values of the kit's Magic tech file, and stops when one exceeds 0.5 ohm. A path's figure is the resistance that dissipates as much as its trunk and branches when its four units take equal currents. The feed enters the rf bar at its right end, so xsw0 sees 0.11 ohm more than xsw3, and the paths differ by 0.009 ohm because their units lie in different rows.
+
+| Route | Series resistance |
+|---|---|
+| rf pin to the drain strap of xsw0, xsw1, xsw2, xsw3 | 0.301, 0.262, 0.224, 0.186 ohm |
+| path0 source strap to its units | 0.382 ohm (1.143 ohm to the farthest unit) |
+| path1 source strap to its units | 0.386 ohm (1.258 ohm to the farthest unit) |
+| path2 source strap to its units | 0.381 ohm (1.266 ohm to the farthest unit) |
+| path3 source strap to its units | 0.377 ohm (1.151 ohm to the farthest unit) |
+
+`make decap` measures gp_decap from its schematic in an ac run at 1.5 GHz with the kit's models at each corner. The model is quasi-static, so the run adds the channel's distributed resistance as a twelfth of the rows' drain-source resistance at rest. The gate poly, reached from one end of each 6.6 um finger, adds about 0.09 ohm by the kit's 48.2 ohm per square. Against 1.8 ohm of reactance at 1.5 GHz the block is close to an ideal capacitor. The kit's models keep the gate oxide of nfet_01v8 at its typical thickness at every corner, so the capacitance hardly moves.
+
+| Corner | Capacitance | Model's series resistance | Channel's series resistance |
+|---|---|---|---|
+| tt | 59.20 pF | 0.009 ohm | 0.157 ohm |
+| ss_cold | 59.16 pF | 0.009 ohm | 0.134 ohm |
+| ff_hot | 59.21 pF | 0.009 ohm | 0.188 ohm |
+
+Against the core without the wide routes, the decoupling block and the ring, the extraction puts 25.4 fF between rf and vss (6.5 fF before), 237 to 240 fF between each path and vss (213 to 215 fF), 7.9 to 10.1 fF between pairs of paths (0.8 to 2.5 fF) and 26.9 to 27.2 fF on each clock input (5.2 to 5.5 fF). The slower clock inputs narrow all four input phases alike, and `signoff run signoff/gp_input_core.toml` gives core_halfheight of 0.137%, 0.175% and 0.066% at tt, ss_cold and ff_hot, against 0.165%, 0.136% and 0.077% before. The phases bench at tt (`signoff sim signoff/gaspath.toml phases --corner tt`) gives 0.137%, and 0.333% at worst over its 32 mismatch samples, against 0.164% and 0.257%. Reversing the order of the devices in the earlier core's netlist alone moved that worst to 0.269% and one phase's spread from 0.051% to 0.076%, because the fixed seeds then fall on other devices, so 32 samples do not tell the two layouts apart.
 
 ## Results
 
