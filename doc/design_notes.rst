@@ -217,3 +217,33 @@ Converter post at another input frequency
 -----------------------------------------
 
 The converter post had its tones fixed for 1.45 GHz. On the record of a run at 1.4625 GHz (``signoff sim signoff/gaspath.toml converter --corner tt --samples 0 --at fin=1.4625e9``, extracted core), whose wanted tone is at 437.5 MHz, the former post printed a gain of -106.5 dB, a worst spur of -9.1 dBc and a clock tone of +80.3 dBc, with no error. The deck now prints f1, f2 and fin as its run used them into converter_plan.txt beside its record, and the post builds every tone from them as a product of the two commutators (gaspath/plan.py). It stops when that file is missing or garbled, when a planned tone misses the record's 12.5 MHz bins, falls at DC or shares a bin with a tone of another class, and when the strongest tone from 25 MHz to 2 GHz is not the planned wanted tone. The same record now reads as a gain of 1.48 dB and a worst spur of -61.6 dBc (at 37.5 MHz), and the bench at 1.45 GHz prints the same figures as before. signoff reads no figure name that holds a dot, so a tone of a fractional MHz is named with p (spur_362p5_dbc).
+
+Trunk width and the switch pitch
+--------------------------------
+
+The first path trunks took the switches' own pitch of 4.19 um, which leaves 3.29 um of met3 and met4 between the vss shields. The layout script's count then gave 0.486 ohm from path 0's source strap to its units, too close to the 0.5 ohm limit, and the trunk alone took 0.27 ohm of it. A wider pitch makes room for wider trunks, but between 4.7 and 6.5 um the gate wires could not be drawn, because the fold of ph3 ran into another wire. At 6.9 um (5.8 um trunks) the folds fit again and each gate wire's met3 is 21.16 um in place of 23.87 um.
+
+Wide metal on the trunks and the rf feed
+----------------------------------------
+
+The first drawing of the wide trunks, the rf bar and its feed kept 0.3 um from their neighbours, which both decks reject beside metal over 3 um wide (0.4 um on met3 and met4, 0.28 um on met2). Every gap beside them is now 0.4 um, and the drain strap and the source pads are 0.28 um apart. Magic also flagged 32 MiM cap contacts narrower than 0.32 um where a via4 array landed on a unit's plate, because it reads a via3 on capm that a via4 covers in part as a narrower contact. Each unit's via3 array now leaves out the area under its via4s, which keeps the capm, and so the capacitor, as it was. The inner units' branches first lay 1.0 um above the channel's upper met5 track where both cross the middle of the array, and now lie 1.6 um above it.
+
+Coupling between the paths through the branches
+-----------------------------------------------
+
+With 3.1 um met5 branches along their whole length, the extraction put 10.8 to 14.2 fF between each pair of paths, against 0.8 to 2.5 fF with the earlier met3 trunks, most of it where a branch crosses the other trunks. Between their landings the branches are now 1.6 um wide, which gives 7.9 to 10.1 fF. A branch that would leave a neck shorter than the met5 spacing keeps its full width. Every pair of paths crosses four times, so the coupling is 9.8 to 10.1 fF for each of the four pairs of neighbouring paths and 7.9 and 8.3 fF for the two opposite pairs, which adds capacitance without favouring a path. The current-weighted resistance of each path rose from 0.32 to 0.38 ohm.
+
+Contacts at the ptap ring's corners
+-----------------------------------
+
+The first ptap ring round the generator carried its licons along each horizontal side to the ends of the tap, where the li1 of the side, 0.17 um high, enclosed the last licon by nothing at the corner (li.5 in both decks). The licons of every side now stop 0.2 um short of the corners, which the li1 of both sides covers.
+
+Clock inputs across the decoupling block
+----------------------------------------
+
+The decoupling block needs about 7,400 um2 of gate, far more than the 40 um high band beside the generator holds, so it sits under the generator, where the four clock inputs leave it. The first drawing ran the two inputs of each pair straight across the block 0.3 um apart, as they leave the generator. The extraction then put 30.6 fF on each clock input against 5.2 fF before, 12.7 fF of it between the two inputs of a pair, which counts twice for inputs that swing in opposite directions. Behind the bench's 100 ohm this slowed the receivers' input edges, all four input phases narrowed, and core_halfheight at ss_cold went from 0.132% to 0.203%. Each input now steps 2 um away from its partner before it crosses the block, which leaves 26.9 fF on each input with 3.0 fF between the pair, and core_halfheight at ss_cold is 0.175%.
+
+Supply joins of the decoupling block
+------------------------------------
+
+The met4 join from the block's vss column to the generator's vss strap first ended exactly at the corner where the generator's upright and lying vss straps meet. Magic's rule for metal beside wide met4 (met4.5a) grows a 0.4 um halo round the wide join, and at that corner the halo fell into two pieces touching at one point, which Magic reports as spaced 0 um apart. The joins now abut the lower ends of the straps. Magic also gives the whole vss diffusion of the block to one finger and writes it as as=1.31938k, which stopped the finger merger until it read SPICE scale letters.
