@@ -2,14 +2,15 @@
 .subckt gp_output_buffer readout out ibias vdd vss
 
 * follower, body tied to its source in its own n-well
-* 640 um at 2.2 mA gives about 21 mS at ff_hot in moderate inversion, for the output side's noise.
-* Its gate-drain overlap (about 50 fF) is not bootstrapped, so it is no wider: the readout node stays within 0.25 pF
+* 640 um at 1.7 mA gives about 18 mS at ff_hot and 21 mS at tt, for the output side's noise.
+* Its gate-drain overlap (about 50 fF) is not bootstrapped, so it is no wider: the readout node stays within 0.25 pF.
+* 1.7 mA rather than 2.2 mA, because the phase generators need 9.3 mW of the 12.7 mW power budget
 xfol vss readout out out sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=94.25 pd=37.12 ps=47.7
 
 * current source mirrored from the 100 uA reference in 6 um fingers
-* 47 fingers against 2 give about 2.2 mA at tt, because the diode sits at 0.45 V more drain-source voltage than the source
+* 37 fingers against 2 give about 1.7 mA at tt, because the diode sits at 0.45 V more drain-source voltage than the source
 * l = 0.35 for output resistance, at the overdrive of the 1.2 mA source before it, which the headroom at ss_cold allows
-xcs out bias vdd vdd sky130_fd_pr__pfet_01v8 w=282 l=0.35 nf=47 ad=41.76 as=41.76 pd=25.0 ps=25.0
+xcs out bias vdd vdd sky130_fd_pr__pfet_01v8 w=222 l=0.35 nf=37 ad=32.19 as=32.19 pd=19.27 ps=19.27
 xref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * mirror gate filter

@@ -2,51 +2,49 @@
 
 .subckt gp_clock_receiver inp inn outp outn vdd vss
 * main inverters; outp follows inp
-* 14/35 um drive two nand inputs in about 28 ps with 3.3 and 2.6 mV threshold sigma
-xn1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
-xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.7 ps=43.7
-xn2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
-xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.7 ps=43.7
+* n at three quarters of the first drawn size, which the random width budget still allows at
+* ss_cold; the wide p sets the receiver's rise-to-fall ratio against the lighter slices it drives
+xn1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16
+xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8 w=33.88 l=0.15 nf=5 ad=5.8951 as=5.8951 pd=42.396 ps=42.396
+xn2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16
+xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8 w=33.88 l=0.15 nf=5 ad=5.8951 as=5.8951 pd=42.396 ps=42.396
 
 * cross-coupled pair, a fifth of the main inverters, ties the outputs to the inputs' crossing
-xn3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp3 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
-xn4 outp outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xn3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xp3 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn4 outp outn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
 .ends gp_clock_receiver
 
 * A phase is T/4 wide plus the alternating sum of the rise-minus-fall delays of its five stages,
-* receiver to gate. Every stage has about the same rise-to-fall ratio, and the nand and second
-* inverter are sized slower than the receiver and the other two inverters, so the imbalances
-* cancel as the n-to-p strength moves with the corner. The cross-coupled pair does not null the
-* receiver's own imbalance, which is why the receiver counts as a stage of the sum.
+* receiver to gate. The nand and second inverter are the slow stages and the receiver, the first
+* and the last inverter the fast ones; their delays and ratios are set together so that the sum
+* stays near zero at tt, ss_cold and ff_hot. The sizes were found by stepping each one at the three
+* corners on the drawn cells and solving for the widths, under the power, edge and mismatch budgets.
 .subckt gp_phase_slice a b ph vdd vss
 * nand2; a starts the pulse and sits next to the output, b ends it
-* 8.75 um, so the nand's rise-to-fall ratio follows the inverters' with temperature; 7 um left
-* ff, 1.9 V, -20 C at -0.31%. The a device, which times the start, has 4.4 mV threshold sigma
-xna nx a mid vss sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 nf=2 ad=1.27 as=2.54 pd=9.33 ps=18.7
-* wider than a; its quicker fall raises the nand's imbalance against the drawn receiver and gate wiring
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-* b is already low whenever a falls; 2 um rather than minimum widens the pulse most at ss, 85 C,
-* where it was narrowest
-xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* b-rise against a-fall near the inverters' ratio, so the end of the pulse tracks the inverters
-* over the corners and crossings
-xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=18.3 l=0.15 nf=2 ad=2.65 as=5.31 pd=18.9 ps=37.8
+* about three quarters of the first drawn size, for threshold matching at ss_cold; b wider than a, so
+* the stack falls like one device at every corner
+xna nx a mid vss sky130_fd_pr__nfet_01v8 w=6.85 l=0.15 nf=2 ad=0.9932 as=1.9865 pd=7.43 ps=14.86
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=7.84 l=0.15 nf=2 ad=1.1368 as=2.2736 pd=8.42 ps=16.84
+* b is already low whenever a falls; above minimum, it widens the pulse at ss, 85 C
+xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
+* b-rise against a-fall, which centres the error over the corners
+xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=13.14 l=0.15 nf=2 ad=1.9053 as=3.8106 pd=13.72 ps=27.44
 
-* inverters, p 2.2 to 2.5 times n for a rise-to-fall ratio near 1.15 at tt
-* first inverter as wide as the second, so it is a fast stage of the sum
-xn1 n1 nx vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
-xp1 n1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.78 pd=23.2 ps=34.7
-* fanout of two into the last stage, the slow stage that balances the receiver
-xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
-* switch gate (14 to 26 fF over its swing) and about 16 fF of drawn wiring; larger sizes gain little edge
-* against their own drain load
-xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.91 pd=19.2 ps=28.7
-* p at 35 um brings the last stage's ratio nearer the inverters' (1.02 against 1.15 at tt, 0.95 at 40 um)
-xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.3 ps=42.3
+* inverters sized back from the switch gate
+* first inverter as wide as the second, which it drives, with a narrow p for the slice's balance
+xn1 n1 nx vss vss sky130_fd_pr__nfet_01v8 w=7.98 l=0.15 nf=2 ad=1.1571 as=2.3142 pd=8.56 ps=17.12
+xp1 n1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=4 ad=1.6704 as=2.5056 pd=12.68 ps=19.02
+* second inverter into the last stage at a fanout near three, so it is a slow stage of the sum
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=5.57 l=0.15 nf=2 ad=0.8076 as=1.6153 pd=6.15 ps=12.3
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=13.58 l=0.15 nf=4 ad=1.9691 as=2.9537 pd=14.74 ps=22.11
+* switch gate (14 to 26 fF over its swing) and about 16 fF of drawn wiring, in 33 ps from 10 to
+* 90 % at ss_cold. The wide p shortens the rise and holds the gate at vdd against the second
+* inverter's edge, which couples through its gate-drain overlap at the end of each pulse
+xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=14.71 l=0.15 nf=4 ad=2.133 as=3.1994 pd=15.87 ps=23.805
+xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=40.75 l=0.15 nf=7 ad=6.7529 as=6.7529 pd=48.8914 ps=48.8914
 
 .ends gp_phase_slice
 
