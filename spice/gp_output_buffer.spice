@@ -2,10 +2,10 @@
 .subckt gp_output_buffer readout out ibias vdd vss
 
 * follower, body tied to its source in its own n-well
-* 640 um at 1.7 mA gives about 18 mS at ff_hot and 21 mS at tt, for the output side's noise.
+* 560 um at 1.7 mA gives about 17 mS at ff_hot and 20 mS at tt, for the output side's noise.
 * Its gate-drain overlap (about 50 fF) is not bootstrapped, so it is no wider: the readout node stays within 0.25 pF.
 * 1.7 mA rather than 2.2 mA, because the phase generators need 9.3 mW of the 12.7 mW power budget
-xfol vss readout out out sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=94.25 pd=37.12 ps=47.7
+xfol vss readout out out sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=112 ad=81.2 as=82.65 pd=32.48 ps=43.06
 
 * current source mirrored from the 100 uA reference in 6 um fingers
 * 37 fingers against 2 give about 1.7 mA at tt, because the diode sits at 0.45 V more drain-source voltage than the source
@@ -19,7 +19,7 @@ xrf ibias bias vss sky130_fd_pr__res_high_po w=0.35 l=107
 xcf bias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
-* out also carries the follower's n-well, about 95 fF to the substrate at 640 um
-cwout out vss 115f
+* out also carries the follower's n-well, about 85 fF to the substrate at 560 um
+cwout out vss 105f
 cwbias bias vss 8f
 .ends gp_output_buffer
