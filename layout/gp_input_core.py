@@ -559,9 +559,10 @@ SLICE_ORDER = [0, 1, 3, 2]   # slices from the bottom: every clock's two taps li
 #                              or one pitch apart, and each receiver's two outputs split at
 #                              heights symmetric about the column's centre
 RECEIVER_GAP = 0.4     # between the stacked receivers, as between slices
-# both receivers sit this much above the column's centre, which keeps the short qb riser's
-# two via2 pads on met3 0.3 um apart
-RECEIVER_LIFT = 0.2
+# both receivers sit this much above the column's centre (below it when negative), which keeps
+# the short qb riser's two via2 pads, and one clock's exit from another's trunk, 0.3 um apart
+# on met3; the receivers' height moves with their sizes, and for these only -0.2 um clears both
+RECEIVER_LIFT = -0.2
 TRACK_W = 0.40         # met2 clock track and riser
 TRACK_PITCH = 0.80
 EXIT_W = 0.30          # met3 out of a receiver, 0.3 um clear of the other output's via2 pad
