@@ -59,6 +59,8 @@ Pins
      - supply
      - Ground
 
+The rf pin has no ESD protection in the block. Its protection belongs to the pad, whose capacitance adds to the 50 ohm source's load and is not included in any figure below. The rf pin itself carries about 25 fF of drawn wiring to vss.
+
 Operating conditions
 --------------------
 
@@ -122,7 +124,7 @@ Operating conditions
      -
      - uA
 
-The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt.
+The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt, and those of the half-height duration also at ss_cold and ff_hot. The supply is ideal in every figure but those of the packaged supply below.
 
 Electrical characteristics
 --------------------------
@@ -307,6 +309,11 @@ The ibias pin's compliance is the voltage left at the pin for the external sink 
      - 71.57 to 71.62
 
 The figures are from ``make sweep-pins`` at commit 53e4dea (doc/tables/pins.csv). The ibias pin sits at the supply less the source-gate voltage of the mirror's diode-connected reference, so the compliance is least at ss_cold, with the lowest supply and the highest threshold.
+
+Packaged supply
+---------------
+
+The phases_supply testbench feeds the converter through 1 nH and 0.5 ohm in each of vdd and vss, against the 59 pF of MOS decoupling under the phase generator (gp_decap), and measures the half-height durations over the last 8 ns of a 16 ns run, after the leads' ringing near 0.5 GHz has settled. The worst of the eight phases is SUPPLY_FIGURES (run B), against 0.5% in the project's row halfheight_supply. A converter run at tt behind the same leads, made once by hand, gave a gain of 1.37 dB, a worst limited spur of -49.1 dBc (the 350 MHz image) and a worst clock tone of -19.8 dBc, against 1.29 dB, -56.6 dBc and -24.8 dBc with the ideal supply, because the two clock groups' supply currents modulate each other's edges through the shared leads.
 
 Model
 -----

@@ -247,3 +247,83 @@ Supply joins of the decoupling block
 ------------------------------------
 
 The met4 join from the block's vss column to the generator's vss strap first ended exactly at the corner where the generator's upright and lying vss straps meet. Magic's rule for metal beside wide met4 (met4.5a) grows a 0.4 um halo round the wide join, and at that corner the halo fell into two pieces touching at one point, which Magic reports as spaced 0 um apart. The joins now abut the lower ends of the straps. Magic also gives the whole vss diffusion of the block to one finger and writes it as as=1.31938k, which stopped the finger merger until it read SPICE scale letters.
+
+Phase generator sized back from its load
+----------------------------------------
+
+The first drawn generator drew 8.71 mW in the input group and 2.34 mW in the output group at tt. Its last inverter's input was larger than the switch gate that it drives, and every earlier stage was sized to drive that input. The slice was resized from the switch gate backwards, under four budgets at once: the input group within 6.5 mW, a gate edge within 35 ps from 10 to 90% at ss_cold, a systematic width error within 0.2% at every corner, and the mismatch rows, of which the new one runs 16 samples at ss_cold, where the overdrive is lowest and the random error about twice that at tt.
+
+Each size was stepped by 14 to 30% at tt, ss_cold and ff_hot on the drawn cells, and the widths were solved for by least squares on those steps, two or three times over because the steps are not linear. The figures below are the input group's power from a phases run at tt with the groups on separate supplies, the worst of the eight nominal widths, and the worst of 16 mismatch samples at ss_cold, all on the extracted cells (``signoff sim signoff/gaspath.toml phases`` at each corner, on the drawing before the rf feed and decoupling were added, except the last two rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Input group
+     - Nominal worst
+     - ss_cold, 16 samples
+     - Random sigma at ss_cold
+   * - First drawn slice
+     - 8.71 mW
+     - 0.16%
+     - 0.38%
+     - 0.10%
+   * - Fanout of about three from the gate, receivers and NAND at 0.7
+     - 6.54 mW
+     - 0.44% (widths drift from -0.30% at ss_cold to +0.24% at ff_hot)
+     - not run
+     - not run
+   * - Solved for widths, power and edges
+     - 6.24 mW
+     - 0.28%
+     - 0.88%
+     - 0.20%
+   * - Receivers and NAND at 0.7, inverters stepped
+     - 6.90 mW
+     - 0.76%
+     - 0.96%
+     - 0.16%
+   * - Every device at 0.75 but the last stage
+     - 7.34 mW
+     - 0.61%
+     - 0.41%
+     - 0.14%
+   * - The same, solved for widths (kept)
+     - 7.26 mW
+     - 0.18%
+     - 0.40%
+     - 0.14%
+
+The 6.24 mW slice met every nominal budget but its random error was twice the first slice's, because its second inverter had a narrow p device driving the last stage at a fanout of five, and small devices in slow stages set most of the random error. Restoring any single group of devices to its first size (receivers, cross-coupled pairs, NAND, buffer inverters or last stage) lowered the sigma at ss_cold by less than the 16 samples resolve, so no one group dominates, and the random error follows the devices' total area, which is the power. The kept slice takes every device but the last stage to about three quarters of its first size and solves the widths with the inverters' p and n devices and the receivers' p. It draws 7.26 mW in the input group, 0.76 mW over its budget, and 2.08 mW in the output group with output switches twice as wide, 0.08 mW over. To hold the converter within 12.7 mW the follower was set to 1.7 mA in place of the 2.2 mA that the plan gave it (see the follower note below).
+
+Two layout changes came with the smaller slice. The slice pitch is kept at whole 0.02 um steps with a least pitch of 18.24 um, and the second receiver's offset at whole 0.01 um steps, because the i and q pairs' met2 is matched by a fold of half their difference, which must be on the grid. The first smaller slices stopped the layout script with "i has 45.885 um of met2, q 45.890".
+
+Switch gate peak
+----------------
+
+The switch gates of the first drawn generator reached 2.03 V at ff_hot, and the plan expected a lighter last stage to lower the peak through its smaller input coupling. The peak does not come from the last stage's size. At the end of each pulse the second inverter's output rises, and its edge couples through the gate-drain overlap of the last stage's p device, which is still on and can return the charge to vdd only through its own on-resistance. Both the overlap and the conductance scale with the device's width, so the peak depends on the edge rate of the last stage's input alone. A last stage driven by a ramp into the switch gate and 16 fF, in a deck of its own at ff_hot, reached 2.079, 2.042, 2.018, 1.987 and 1.969 V for ramps of 20, 30, 40, 60 and 80 ps, whether its n device was 9 or 18 um and its p device 35 or 50 um. A peak within 1.95 V needs a ramp of about 110 ps at ff_hot, about 170 ps at ss_cold, where the gate's end edge would then take about 35 ps and its start edge, for the same inverter, over 45 ps.
+
+Three attempts were recorded on the drawn cells (``signoff sim signoff/gaspath.toml phases --corner ff_hot``):
+
+1. Slice sized back from the gate at a fanout of about three, receivers and NAND at 0.7: 1.990 V, with 6.54 mW in the input group.
+2. Slice solved for widths, power and edges at the three corners: 1.982 V, with 6.24 mW, but its mismatch missed at ss_cold (previous note).
+3. Last stage's p widened by 30% and the second inverter's p narrowed by 20% from attempt 2, for a slower end edge into a stronger pull-up: 1.960 V, with 6.65 mW, an end edge of 38 ps at ss_cold against 35 ps, and every phase 2.4 to 3.8% wide before any rebalancing.
+
+The kept slice reaches 1.996 V at ff_hot, 1.908 V at tt and 1.830 V at ss_cold. The gate_peak row stays in signoff/pending with out_of_reach. The overshoot lasts about 25 ps of each cycle and is 0.10 V above the 1.9 V supply.
+
+Follower bias and the power budget
+----------------------------------
+
+The plan put the follower at about 2.2 mA with a gm near 34 mS. A pfet_01v8 of 0.15 um at 2.2 mA reaches only 25 to 27 mS at tt from 600 to 900 um, and 19 to 23 mS at ff_hot from 480 to 960 um (operating points in a deck of the follower alone into 2 pF), because the short device is far from weak inversion. At 720 um the readout node came to 281 fF at ff_hot in the noise bench, against 250 fF, with four 42 um output switches adding about 115 fF of drain and overlap. The output switches went to 36 um (about 23 ohm) and the follower to 640 um, which gave 249 fF and 9.48 dB at ff_hot with the model's charge sharing.
+
+With the input generator at 7.26 mW the converter drew 13.5 mW at tt with a 2.2 mA follower, so the mirror was cut to 37 fingers (1.7 mA), which gives 12.69 mW. At 1.7 mA the 640 um follower put the readout node at 261 fF at ff_hot, as its lower source-gate voltage bootstraps less of its gate, so the follower is 560 um, which gives 244 fF and a noise figure of 9.93 dB at ff_hot. The 9 dB stretch row is missed at ff_hot and met at tt and ss_cold.
+
+Compression above 0 dBm
+-----------------------
+
+With the wider follower the compression bench at ff_hot stopped with "the gain falls by at most 0.93 dB up to 0 dBm", because its levels ended at 0 dBm. The bench now sweeps to +3 dBm, with -9 and -7 dBm left out to keep its run time.
+
+Converter behind a packaged supply
+----------------------------------
+
+The phases_supply bench puts 1 nH and 0.5 ohm in each of vdd and vss between the corner's supply and the converter, against the 59 pF of decoupling in the core, and measures the widths over the last 8 ns of 16, after the leads' ringing near 0.5 GHz has settled. The converter was run once by hand at tt with the same leads, from a copy of benches/converter.sp whose vdd and vss sources were replaced by the leads (``signoff sim`` of that bench in a configuration kept outside the repository). Against the converter bench with its ideal supply at the same commit, the gain moved from 1.29 to 1.37 dB, the power from 12.69 to 12.65 mW, the worst limited spur from -56.6 dBc (at 50 MHz) to -49.1 dBc (the 350 MHz image), the even tones from -34.1 to -34.3 dBc, and the worst clock tone from -24.8 to -19.8 dBc. The image rises because the two clock groups' supply currents modulate each other's edges through the shared leads, which the decoupling reduces but does not remove. The spurs stay inside the -40 dBc stretch row. No row holds the converter behind leads.

@@ -110,5 +110,85 @@ The first converter was reviewed again once it worked on its schematics: its net
    * - R13
      - An output switch at half size delays the readout steps by about 11 ps at ss_cold, which moves the spurs only to about -46 dBc.
      - Blocks the fault check
-     - The circuit fault drops a digit (1.8 um for 18 um, in one finger because six fingers of 0.3 um do not simulate), and the model is given each output path's readout settling.
+     - The circuit fault drops a digit (1.8 um for 18 um then, 3.6 um for 36 um since the output switches were widened, in one finger because fingers of 0.3 um do not simulate), and the model is given each output path's readout settling.
      - The fault readout_switch_digit, caught by spurs at every corner (-29.6 dBc at tt), with the model bench's predicted spur moving from -58.7 to -28.7 dBc at tt; the readout-settling test in tests/test_model.py
+
+Review of the drawn core and the plan for margins
+-------------------------------------------------
+
+The landed design with its input core drawn was read again (netlists, layout script, GDS and extraction, gate, follower and supply waveforms, and the model against transistor runs outside its own tests), and the plan for margins, the whole converter drawn and the I/Q variant was reviewed by a reader who had no part in it. F5 to F12 come from the first reading and R14 to R18 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - The rf pin reached the switches through a 0.8 um met4 run and one via3, about 8 ohm that the capacitance-only extraction cannot see and that adds about 0.2 dB of noise figure.
+     - Hides a miss on noise_figure
+     - The rf feed and the path trunks are wide met3, met4 and met5 with via arrays. The layout script counts each route from the drawn widths and via counts with the kit's sheet and via values, prints it and stops above 0.5 ohm. The worst is 0.30 ohm from the rf pin and 0.39 ohm, current-weighted, from a switch to its units.
+     - ``make layout``, whose printout is in the README
+   * - F6
+     - The core had no decoupling, and a supply lead of a few nH moved one input phase's width from 0.03% to 0.86%.
+     - Hides a miss on halfheight
+     - 59 pF of nfet_01v8 decoupling (gp_decap) sits under the generator in schematic and layout, a ptap ring separates the generator from the switches and capacitors, and the phases_supply bench puts 1 nH and 0.5 ohm in each rail.
+     - The project row halfheight_supply at every corner; ``make decap``; a converter run at tt behind the same leads, in the design notes
+   * - F7
+     - The switch gates reach 2.03 V at ff_hot, above the supply and the devices' 1.8 V rating, each cycle.
+     - Costs margin on device life
+     - The project row gate_peak holds the gates within 1.95 V at every corner. The lighter slice brought the peak to 1.996 V, and three recorded attempts show that the rest needs a slower end edge than the gate edge, power and width budgets allow, so the row stands in signoff/pending with out_of_reach.
+     - The phases bench at ff_hot (gate_max_v); the design notes on the switch gate peak
+   * - F8
+     - The generators drew 11.1 of 13.4 mW, with a buffer that tapered the wrong way.
+     - Costs the power margin
+     - The slice is sized back from the switch gate. The input generator draws 7.26 mW, above the 6.5 mW budget, because smaller receivers and NANDs broke the mismatch row at ss_cold; the output generator draws 2.08 mW with switches twice as wide, and the converter 12.69 mW at tt.
+     - The converter's power_mw at tt; the block split in the design notes
+   * - F9
+     - The noise figure read 11.49 dB at ff_hot through a model gain 0.24 to 0.30 dB high, with F5's rf resistance unseen, so its margin was near zero.
+     - Hides a miss on noise_figure
+     - The model shares charge at each read (R14), F5 is mended, and the output side is quieter: a 560 um follower at 1.7 mA and 36 um output switches.
+     - The noise bench at the three corners with its contributions; the stretch row, still missed at ff_hot
+   * - F10
+     - At -5 dBm and ss_cold the 1.18 mA follower slewed, and the ibias pin left 0.39 V to the bench's sink.
+     - Costs margin
+     - The follower runs at 1.7 mA, which moves the 1 dB point to about -2 dBm at ss_cold, and the datasheet gives the ibias pin's compliance at each corner and a two-tone intercept.
+     - The compression bench at ss_cold and ff_hot; ``make sweep-pins`` and ``make sweep-iip3`` with their tables
+   * - F11
+     - The converter post had its tones fixed for 1.45 GHz, so a bench at 1.4625 GHz printed a gain of -112 dB with no error.
+     - Hides a miss
+     - The deck writes the f1, f2 and fin of its run beside its record, the post builds every tone from them, and it stops when the strongest tone is not the planned wanted tone.
+     - tests/test_converter.py and tests/test_plan.py, with a second input frequency and garbled plans
+   * - F12
+     - The layout script has grown into a generator library of about 1,400 lines.
+     - Costs every later drawing
+     - None yet. The script is split into a device module, one netlist reader and one script per cell before the rest of the converter is drawn.
+     - The split of the layout code, which must leave both cells' DRC, LVS and extracted figures unchanged
+   * - R14
+     - The model left out the charge that each read shares between the readout node and the path, which a wider follower makes larger.
+     - Costs margin on model_gain and the stretch row
+     - The model shares charge a = Cro / (C + Cro) at each read against the refresh through Rs + Ron, and the readout node is held within 0.25 pF, follower included.
+     - The model bench at three corners (model_gain within 0.08 dB); the known answer of -1.12 dB at a = 0.1 in tests/test_model.py
+   * - R15
+     - Shrinking the two buffer inverters alone cannot bring the input generator to 5.5 mW.
+     - Costs margin
+     - The budget was 6.5 mW with a little taken from the receivers and the NAND. Taking more than about a quarter from them raised the random width error beyond the mismatch rows at ss_cold, so the input generator stands at 7.26 mW and the follower was held at 1.7 mA to keep the total within 12.7 mW.
+     - The converter's power at tt; the attempts in the design notes
+   * - R16
+     - The random width budget did not close with the systematic one, and mismatch was judged at tt alone.
+     - Hides a miss
+     - The project row halfheight_mismatch_corners runs 16 samples at ss_cold and ff_hot, and the crossings run 32 samples each on the drawing.
+     - That row in CI; ``make crossings`` and doc/crossings.rst
+   * - R17
+     - A lighter cell for the output group alone would leave the locked generator row judging a schematic.
+     - Hides a miss
+     - One drawn cell serves both groups.
+     - ``signoff run signoff/gp_phase_gen.toml``, whose bench runs the extracted gp_phase_gen
+   * - R18
+     - Sixty CPU minutes would miss the 30-minute aim on two cores.
+     - Costs margin
+     - The noise bench refers its output side through the model, and the whole CI is timed with two jobs.
+     - The CPU table in README.md

@@ -26,8 +26,8 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 | gp_phase_gen | spice/gp_phase_gen.spice | two differential clock receivers and four identical NAND2 slices with tapered buffers, drawn by layout/gp_input_core.py |
 | gp_decap | spice/gp_decap.spice | 59 pF of supply decoupling, 14 rows of nfet_01v8 with the gate on vdd and the rest on vss |
 | gp_input_core | spice/gp_input_core.spice | gp_phase_gen, gp_input_switches and gp_decap, phase nets ph0..ph3, drawn by layout/gp_input_core.py |
-| gp_output_switches | spice/gp_output_switches.spice | four switches of the input size and one res_high_po from readout to vcm |
-| gp_output_buffer | spice/gp_output_buffer.spice | pfet_01v8 follower at 1.18 mA, 25:2 mirror with a filtered gate |
+| gp_output_switches | spice/gp_output_switches.spice | four 36 um nfet_01v8_lvt switches (about 23 ohm) and one res_high_po from readout to vcm |
+| gp_output_buffer | spice/gp_output_buffer.spice | 560 um pfet_01v8 follower at 1.7 mA, 37:2 mirror with a filtered gate |
 | gaspath | spice/gaspath.spice | the top, included by the testbenches |
 
 | Port | Direction | Description |
@@ -40,7 +40,7 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 | out | output | follower output into 2 pF |
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
 
-The follower runs at 1.18 mA, above the 1 mA that the specification describes, because the binding compression row stands over the description's bias. At -6 dBm the converter's +1 dB of gain puts 0.18 V at 450 MHz on the 2 pF load, which needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews there (its 1 dB point was -6.09 dBm at ss_cold). 1.18 mA is the least bias, in whole mirror fingers, that holds the 1 dB point at -5 dBm or better at ss_cold and ff_hot. The trials are in doc/design_notes.rst.
+The follower runs at 1.7 mA, above the 1 mA that the specification describes, because the binding compression row and the noise figure stand over the description's bias. At -6 dBm the converter's +1 dB of gain puts 0.18 V at 450 MHz on the 2 pF load, which needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews there (its 1 dB point was -6.09 dBm at ss_cold). 1.7 mA leaves 0.68 mA above that peak, which moves the 1 dB point to about -2 dBm at ss_cold, and the follower's gm of 17 to 20 mS keeps its noise within the 12 dB row with margin. It is not higher because the converter's power is held within 12.7 mW: 1.7 mA x 1.8 V = 3.1 mW, with 0.18 mW in the 100 uA reference. The trials are in doc/design_notes.rst.
 
 ## Layout
 
