@@ -129,7 +129,7 @@ The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are over the three corners, or over the mismatch samples where the condition names them, and typical is tt. The source is the simulated netlist: gp_input_core and both phase generators extracted from their layout (parallel fingers merged), with gp_output_switches and gp_output_buffer from their schematics with estimated wire loads. Run A is ``bash .ci/run`` in a fresh clone of commit 19a1fab with an empty HOME on 2026-12-23, which ended in SIGNOFF PASS for all three configurations. Other runs are named where they are used.
+Minimum and maximum are over the three corners, or over the mismatch samples where the condition names them, and typical is tt. The source is the simulated netlist: gp_input_core and both phase generators extracted from their layout (parallel fingers merged), with gp_output_switches and gp_output_buffer from their schematics with estimated wire loads. Run B is ``bash .ci/run`` in a fresh clone of commit f93bd27 with an empty HOME and ``JOBS=6`` on 2026-12-23, which ended in SIGNOFF PASS for gp_input_core and gp_phase_gen and in SIGNOFF OPEN for gaspath, on the gate_peak row of signoff/pending. Other runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -144,111 +144,162 @@ Minimum and maximum are over the three corners, or over the mismatch samples whe
      - Source, run
    * - Conversion gain (output tone over half the source emf)
      - -26 dBm at 1.45 GHz, 450 MHz into 2 pF
-     - 0.65
-     - 1.10
-     - 1.24
+     - 0.88
+     - 1.29
+     - 1.40
      - dB
-     - extracted core, run A
+     - extracted core, run B
    * - Strongest output tone, 25 MHz to 2 GHz
      - as above
      - 450
      - 450
      - 450
      - MHz
-     - extracted core, run A
+     - extracted core, run B
    * - Image and harmonic spurs (50, 350, 1250, 1550, 1650, 1950 MHz), worst
      - as above, no trim
-     - -63.8
-     - -61.6
+     - -58.1
      - -56.7
+     - -54.8
      - dBc
-     - extracted core, run A
+     - extracted core, run B
    * - Spurs under mismatch, worst
      - 16 samples at tt
-     - -63.8
+     - -61.4
      -
-     - -49.7
+     - -47.2
      - dBc
-     - extracted core, run A
-   * - Image at 350 MHz
-     - tt
-     -
-     - -61.7
-     -
-     - dBc
-     - extracted core, ``make sweep-spectrum``
+     - extracted core, run B
    * - Half-height duration error, worst of eight phases
      - against 25% of the period
-     - 0.077
-     - 0.164
-     - 0.164
+     - 0.104
+     - 0.178
+     - 0.178
      - % of period
-     - extracted core, run A
+     - extracted core, run B
    * - Half-height duration error under mismatch
      - 32 samples at tt
-     - 0.087
+     - 0.147
      -
-     - 0.257
+     - 0.389
      - % of period
-     - extracted core, run A
+     - extracted core, run B
+   * - Half-height duration error under mismatch
+     - 16 samples at each of ss_cold and ff_hot
+     - 0.091
+     -
+     - 0.458
+     - % of period
+     - extracted core, run B
+   * - Half-height duration error behind a packaged supply
+     - 1 nH and 0.5 ohm in each rail
+     - 0.128
+     - 0.191
+     - 0.193
+     - % of period
+     - extracted core, run B
+   * - Switch gate peak
+     - eight phases
+     - 1.830
+     - 1.908
+     - 1.996
+     - V
+     - extracted core, run B
    * - Input 1 dB compression, available power
      - ss_cold and ff_hot
-     - -4.76
+     - -2.24
      -
-     - -3.40
+     - -0.93
      - dBm
-     - extracted core, run A
+     - extracted core, run B
    * - Noise figure, 290 K source (estimate)
      - 450 MHz
-     - 9.19
-     - 10.16
-     - 11.49
+     - 7.70
+     - 8.63
+     - 9.93
      - dB
-     - extracted core and model, run A
+     - extracted core and model, run B
    * - Supply power, both clock groups running
      - tt
      -
-     - 13.38
+     - 12.69
      -
      - mW
-     - extracted core, run A
+     - extracted core, run B
    * - Model gain against the transistors, magnitude of the difference
      - -26 dBm
-     - 0.24
-     - 0.24
-     - 0.26
+     - 0.006
+     - 0.006
+     - 0.087
      - dB
-     - model and extracted core, run A
+     - model and extracted core, run B
    * - Input switch on-resistance
      - vgs = vdd - vcm
      - 46.2
      - 46.2
      - 47.0
      - ohm
-     - extracted core, model bench, run A
+     - extracted core, model bench, run B
+   * - Output switch on-resistance
+     - vgs = vdd - vcm
+     - 23.1
+     - 23.1
+     - 23.5
+     - ohm
+     - schematic, model bench, run B
    * - Path capacitance, with wiring and switches
      -
-     - 3.34
-     - 3.76
-     - 4.20
+     - 3.40
+     - 3.82
+     - 4.26
      - pF
-     - extracted core, model bench, run A
+     - extracted core, model bench, run B
    * - Readout node capacitance at 450 MHz
      -
-     - 119
-     - 125
-     - 138
+     - 208
+     - 219
+     - 243
      - fF
-     - schematic, model bench, run A
+     - schematic, model bench, run B
    * - Follower gain into 2 pF at 450 MHz
      -
-     - -2.58
-     - -2.01
-     - -1.65
+     - -2.02
+     - -1.51
+     - -1.19
      - dB
-     - schematic, model bench, run A
+     - schematic, model bench, run B
 
 Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The post builds its tones from the f1, f2 and fin that the deck's run used, and stops when the strongest tone in the band is not the planned wanted tone. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 97db42a).
+
+Follower headroom
+-----------------
+
+The compression testbench prints, at each input level, the follower's least drain current and the current source's least drain-source voltage over the record. The 1 mA-class follower of the first design slewed near its 1 dB point, and at 1.7 mA the follower still comes close to cutting off for a moment in each period above about -6 dBm at ss_cold, while the gain has not yet fallen by 1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - 1 dB point
+     - Follower least current, -26 dBm
+     - Follower least current, -6 dBm
+     - Source least drain-source voltage, -6 dBm
+     - Source least drain-source voltage, 0 dBm
+   * - ss_cold
+     - -2.24 dBm
+     - 1.12 mA
+     - 28 uA
+     - 0.351 V
+     - 0.217 V
+   * - ff_hot
+     - -0.93 dBm
+     - 1.38 mA
+     - 110 uA
+     - 0.915 V
+     - 0.752 V
+
+The figures are from run B.
 
 Third-order intercept
 ---------------------
@@ -265,22 +316,22 @@ Two tones of equal available power at 1.4375 and 1.4625 GHz leave at 462.5 and 4
      - Product slope (dB/dB)
      - Tone slope (dB/dB)
    * - tt
-     - 3.28
-     - 3.39
-     - 2.925 to 2.956
-     - 0.961 to 0.965
+     - 5.28
+     - 5.49
+     - 2.911 to 2.949
+     - 0.978 to 0.981
    * - ss_cold
-     - 2.52
-     - 2.68
-     - 2.902 to 2.930
-     - 0.955 to 0.961
+     - 4.41
+     - 4.72
+     - 2.872 to 2.900
+     - 0.974 to 0.978
    * - ff_hot
-     - 4.51
-     - 4.55
-     - 2.955 to 2.976
-     - 0.968 to 0.971
+     - 6.64
+     - 6.72
+     - 2.954 to 2.990
+     - 0.982 to 0.984
 
-The figures are from ``make sweep-iip3`` at commit 753623e (doc/tables/iip3.csv). The slopes are taken between the two levels, for both products and both tones. The tones' gain is 0.17 to 0.27 dB lower at -14 dBm per tone than at -20 dBm, so the intercept from the higher level is 0.04 to 0.16 dB above the one from the lower.
+The figures are from ``make sweep-iip3`` on the sources of commit f93bd27 (doc/tables/iip3.csv, whose commit line reads f93bd27+changes because documents were being edited). The slopes are taken between the two levels, for both products and both tones. The tones' gain is 0.10 to 0.16 dB lower at -14 dBm per tone than at -20 dBm, so the intercept from the higher level is 0.08 to 0.31 dB above the one from the lower.
 
 Pin characteristics
 -------------------
@@ -297,23 +348,23 @@ The ibias pin's compliance is the voltage left at the pin for the external sink 
      - clk2_ip, clk2_in, clk2_qp, clk2_qn (fF)
    * - tt
      - 0.575
-     - 68.22 to 68.25
-     - 67.93 to 67.97
+     - 84.79 to 84.94
+     - 61.24 to 61.29
    * - ss_cold
      - 0.387
-     - 64.40 to 64.46
-     - 64.10 to 64.13
+     - 81.18 to 81.36
+     - 57.67 to 57.71
    * - ff_hot
      - 0.783
-     - 71.79 to 71.82
-     - 71.57 to 71.62
+     - 88.15 to 88.29
+     - 64.63 to 64.68
 
-The figures are from ``make sweep-pins`` at commit 53e4dea (doc/tables/pins.csv). The ibias pin sits at the supply less the source-gate voltage of the mirror's diode-connected reference, so the compliance is least at ss_cold, with the lowest supply and the highest threshold.
+The figures are from ``make sweep-pins`` on the sources of commit f93bd27 (doc/tables/pins.csv). The 1.5 GHz pins carry about 24 fF more than the 0.4 GHz pins, the clock inputs' routes across the decoupling block to the core's edge. The ibias pin sits at the supply less the source-gate voltage of the mirror's diode-connected reference, so the compliance is least at ss_cold, with the lowest supply and the highest threshold.
 
 Packaged supply
 ---------------
 
-The phases_supply testbench feeds the converter through 1 nH and 0.5 ohm in each of vdd and vss, against the 59 pF of MOS decoupling under the phase generator (gp_decap), and measures the half-height durations over the last 8 ns of a 16 ns run, after the leads' ringing near 0.5 GHz has settled. The worst of the eight phases is SUPPLY_FIGURES (run B), against 0.5% in the project's row halfheight_supply. A converter run at tt behind the same leads, made once by hand, gave a gain of 1.37 dB, a worst limited spur of -49.1 dBc (the 350 MHz image) and a worst clock tone of -19.8 dBc, against 1.29 dB, -56.6 dBc and -24.8 dBc with the ideal supply, because the two clock groups' supply currents modulate each other's edges through the shared leads.
+The phases_supply testbench feeds the converter through 1 nH and 0.5 ohm in each of vdd and vss, against the 59 pF of MOS decoupling under the phase generator (gp_decap), and measures the half-height durations over the last 8 ns of a 16 ns run, after the leads' ringing near 0.5 GHz has settled. The worst of the eight phases is 0.191% at tt, 0.193% at ss_cold and 0.128% at ff_hot (run B), against 0.5% in the project's row halfheight_supply. A converter run at tt behind the same leads, made once by hand, gave a gain of 1.37 dB, a worst limited spur of -49.1 dBc (the 350 MHz image) and a worst clock tone of -19.8 dBc, against 1.29 dB, -56.6 dBc and -24.8 dBc with the ideal supply, because the two clock groups' supply currents modulate each other's edges through the shared leads.
 
 Model
 -----
@@ -340,28 +391,28 @@ The model bench (``signoff sim signoff/gaspath.toml model``) takes every paramet
      - Transistor spur (dBc)
      - Noise folding (dB)
    * - tt
-     - 1.33
-     - 1.10
-     - 0.24
-     - -58.7
-     - -61.6
-     - 1.54
+     - 1.30
+     - 1.29
+     - 0.006
+     - -57.6
+     - -56.7
+     - 1.58
    * - ss_cold
      - 1.49
-     - 1.24
-     - 0.25
-     - -56.8
-     - -56.7
-     - 1.45
+     - 1.40
+     - 0.087
+     - -55.6
+     - -54.8
+     - 1.47
    * - ff_hot
-     - 0.91
-     - 0.65
-     - 0.26
-     - -59.9
-     - -63.8
-     - 1.65
+     - 0.87
+     - 0.88
+     - 0.014
+     - -58.6
+     - -58.1
+     - 1.70
 
-The figures are from run A, before the model had the charge sharing. With it (``signoff sim signoff/gaspath.toml model --corner CORNER --samples 0`` at commit 9aa679c), a is 0.032, 0.028 and 0.040 at tt, ss_cold and ff_hot, the sharing takes 0.29, 0.27 and 0.34 dB off the wanted tone, the model's gain is 1.04, 1.22 and 0.57 dB, 0.06, 0.02 and 0.08 dB below the transistors', and its worst spur is -58.4, -56.5 and -59.5 dBc.
+The figures are from run B. The readout node shares a = 0.054, 0.046 and 0.067 of each step with its path at tt, ss_cold and ff_hot, which takes 0.51, 0.47 and 0.59 dB off the wanted tone. Before the model had the charge sharing, it read 0.24 to 0.26 dB above the transistors of the earlier output side (``bash .ci/run`` at commit 19a1fab).
 
 The model reproduces both results of the clock-imperfections paper. With the half-height duration held, 30 ps edges of any kind move its gain by less than 0.1 dB and its spurs by less than 1 dB. A 2-cycle width error raises only the tones around odd harmonics of f2, and a 4-cycle one raises the tones around every harmonic but the fourth. The same patterns appear on transistors when the bench's input clocks are skewed:
 
@@ -472,22 +523,24 @@ Layout
 
    gp_input_core: the 4 x 4 common-centroid array of 0.875 pF MIM units (top), the four switches on one rf bar and the res_high_po resistors (middle), and the phase generator (bottom).
 
-gp_input_core and gp_phase_gen are drawn by layout/gp_input_core.py from the sizes in the schematics. Both have zero DRC errors in the kit's KLayout deck and Magic's rules, and match their schematics in LVS (run A).
+gp_input_core and gp_phase_gen are drawn by layout/gp_input_core.py from the sizes in the schematics. Both have zero DRC errors in the kit's KLayout deck and Magic's rules, and match their schematics in LVS (run B).
 
 Deviations from the specification's description
 -----------------------------------------------
 
-The follower runs at 1.18 mA rather than the 1 mA that the specification describes, because the binding compression row stands over the description's bias. At -6 dBm the 2 pF load needs about 1.02 mA of peak current at 450 MHz, so the 1 mA follower slewed and its 1 dB point was -6.09 dBm at ss_cold. 1.18 mA is the least bias, in whole mirror fingers, that holds -5 dBm at ss_cold and ff_hot.
+The follower runs at 1.7 mA rather than the 1 mA that the specification describes, because the binding compression row and the noise figure stand over the description's bias. At -6 dBm the 2 pF load needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews (its 1 dB point was -6.09 dBm at ss_cold). At 1.7 mA the 1 dB point is -2.24 dBm at ss_cold and -0.93 dBm at ff_hot (run B). The bias is not higher because the converter is held within 12.7 mW at tt: the follower takes 1.7 mA x 1.8 V = 3.1 mW and the reference 0.18 mW.
+
+The output switches are 36 um (23 ohm) rather than the input switches' size, for noise, so the two groups' switches differ while one phase generator cell drives both.
 
 The switches measure about 46 ohm rather than the description's 40 ohm, at vgs = vdd - vcm. The path capacitance is 3.5 pF of MIM plus about 0.26 pF of switch and wiring capacitance at tt.
 
 Limits
 ------
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part. The ac run's capacitance of path 0 also holds the readout node, which the on-state path keeps connected (3.94 pF at tt). A second readout in the same deck, with every switch off, gives the readout capacitance at 450 MHz (125 fF at tt), and the model takes the difference as the path's capacitance and the readout's for its charge sharing.
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.47 to 1.70 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (3.0 to 3.2 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part. The ac run's capacitance of path 0 also holds the readout node, which the on-state path keeps connected (4.13 pF at tt). A second readout in the same deck, with every switch off, gives the readout capacitance at 450 MHz (219 fF at tt), and the model takes the difference as the path's capacitance and the readout's for its charge sharing.
 
-The follower and its current source make 51 to 60% of the on-state path's noise, and the noise figure misses the 9 dB stretch row at every corner (11.49 dB at ff_hot in run A). With the charge sharing it is 10.35, 9.36 and 11.73 dB at tt, ss_cold and ff_hot (``signoff sim signoff/gaspath.toml noise --corner CORNER --samples 0`` at commit 9aa679c), 0.27 dB inside the 12 dB row.
+The follower and its current source make 44 to 50% of the on-state path's noise (run B), and the noise figure misses the 9 dB stretch row at ff_hot (9.93 dB) while it meets it at tt (8.63 dB) and ss_cold (7.70 dB).
 
-The switch gates reach 2.03 V at ff_hot for a few picoseconds before each falling edge, 0.23 V above the kit's 1.8 V device rating. No row covers device stress.
+The switch gates reach 1.996 V at ff_hot for about 25 ps before each falling edge, 0.10 V above the supply and 0.2 V above the kit's 1.8 V device rating (run B). The project's row gate_peak holds them to 1.95 V and is not met. The peak is set by the edge rate of the last stage's input, and a slower edge would break the gate edge, power and width budgets (doc/attempts/).
 
 The input frequency range is that of the sweep, 1.40 to 1.49 GHz. At 1.50 GHz the baseband falls to DC and the wanted tone lies on the 400 MHz clock.

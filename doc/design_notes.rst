@@ -327,3 +327,13 @@ Converter behind a packaged supply
 ----------------------------------
 
 The phases_supply bench puts 1 nH and 0.5 ohm in each of vdd and vss between the corner's supply and the converter, against the 59 pF of decoupling in the core, and measures the widths over the last 8 ns of 16, after the leads' ringing near 0.5 GHz has settled. The converter was run once by hand at tt with the same leads, from a copy of benches/converter.sp whose vdd and vss sources were replaced by the leads (``signoff sim`` of that bench in a configuration kept outside the repository). Against the converter bench with its ideal supply at the same commit, the gain moved from 1.29 to 1.37 dB, the power from 12.69 to 12.65 mW, the worst limited spur from -56.6 dBc (at 50 MHz) to -49.1 dBc (the 350 MHz image), the even tones from -34.1 to -34.3 dBc, and the worst clock tone from -24.8 to -19.8 dBc. The image rises because the two clock groups' supply currents modulate each other's edges through the shared leads, which the decoupling reduces but does not remove. The spurs stay inside the -40 dBc stretch row. No row holds the converter behind leads.
+
+Receiver placement after resizing
+---------------------------------
+
+With the receivers at their new sizes, the fresh-clone CI run of commit 5a589df failed DRC in both drawn cells: 3 violations of met3 spacing in KLayout's deck and 20 to 22 in Magic's, where one clock's exit from its receiver ran 0.01 to 0.06 um from another clock's trunk to the slice column. The receivers' height had moved with their sizes, and RECEIVER_LIFT, which places them about the column's centre, had been chosen for the first sizes. Lifts of 0.3 to 0.5 um cleared met3 but shorted the q trunk to a neighbouring net in LVS, and 0.0 to 0.2 um kept the spacing fault. At -0.2 um (the receivers 0.2 um below the centre) both cells pass DRC in both decks and LVS. The layout script does not check the spacing itself, so each new receiver size needs a DRC run of both cells.
+
+Crossings of the resized slice
+------------------------------
+
+``make crossings`` on the sources of commit f93bd27 missed two of the five crossings: at ss, 1.7 V, 85 C the input phases came out up to 0.62% narrow (0.93% over 32 mismatch samples), and at ff, 1.9 V, -20 C up to 0.82% narrow (0.97%). The slice had been solved at tt, ss_cold and ff_hot alone, which lie on the diagonal where process and temperature move the N to P strength the same way, and the crossings move them against each other. One attempt stepped nine sizes at the three corners and both crossings and solved for all five (NAND n devices 27% wider, second inverter's p 11% wider and n 14% narrower, first inverter 12 and 21% narrower, last stage's n 17% narrower). On the drawn cells it gave input-group means of +0.08, -0.11, +0.22, -0.10 and -0.22% at tt, ss_cold, ff_hot and the two crossings, and drew 7.12 mW in the input group, but the mismatch row at ss_cold reached 0.5014% on its sample 16, over the 0.5% limit, so it was not taken. Both crossings stand in signoff/pending.

@@ -180,7 +180,7 @@ The landed design with its input core drawn was read again (netlists, layout scr
    * - R16
      - The random width budget did not close with the systematic one, and mismatch was judged at tt alone.
      - Hides a miss
-     - The project row halfheight_mismatch_corners runs 16 samples at ss_cold and ff_hot, and the crossings run 32 samples each on the drawing.
+     - The project row halfheight_mismatch_corners runs 16 samples at ss_cold and ff_hot (0.458% at worst), and the crossings run 32 samples each on the drawing, where two crossings miss (signoff/pending).
      - That row in CI; ``make crossings`` and doc/crossings.rst
    * - R17
      - A lighter cell for the output group alone would leave the locked generator row judging a schematic.
@@ -190,5 +190,5 @@ The landed design with its input core drawn was read again (netlists, layout scr
    * - R18
      - Sixty CPU minutes would miss the 30-minute aim on two cores.
      - Costs margin
-     - The noise bench refers its output side through the model, and the whole CI is timed with two jobs.
+     - The noise bench refers its output side through the model, and the whole CI is timed with two jobs. It is not met: the whole CI takes 42 min 28 s with two jobs and 75 to 80 CPU minutes, because a converter run takes 1.7 times as long on the hardened core and the project's rows add 35 phases-length runs. It stands in signoff/pending.
      - The CPU table in README.md

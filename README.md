@@ -74,50 +74,59 @@ Against the core without the wide routes, the decoupling block and the ring, the
 
 ## Results
 
-Each figure below is the worst over the corners (and mismatch samples) that its row names, from `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit 19a1fab, which ran `signoff run` on each configuration with 6 jobs and ended in SIGNOFF PASS for all three. gp_input_core and gp_phase_gen (both generators) are simulated from their extracted layout, with parallel fingers merged, and gp_output_switches and gp_output_buffer from their schematics with estimated wire loads, so every row of signoff/gaspath.toml is from that mix. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt. doc/datasheet.rst gives the minimum, typical and maximum of each figure.
+Each figure below is the worst over the corners (and mismatch samples) that its row names, from `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-23 at commit f93bd27 with `JOBS=6`, pinned to six cores of an eight-core machine. It ended in SIGNOFF PASS for gp_input_core and gp_phase_gen and in SIGNOFF OPEN for gaspath, whose one failing row, gate_peak, stands in signoff/pending. gp_input_core and gp_phase_gen (both generators) are simulated from their extracted layout, with parallel fingers merged, and gp_output_switches and gp_output_buffer from their schematics with estimated wire loads, so every row of signoff/gaspath.toml is from that mix. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds, at tt for the specification's rows. doc/datasheet.rst gives the minimum, typical and maximum of each figure.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | translates_tt, strongest output tone | 443.75 to 456.25 MHz | 450 MHz | tt | extracted core | met |
 | translates | 443.75 to 456.25 MHz | 450 MHz | every corner | extracted core | met |
-| gain, at -26 dBm into 2 pF | at least -10 dB | +0.65 dB | ff_hot (+1.24 dB at best) | extracted core | met |
-| spurs | at most -32 dBc | -56.7 dBc | ss_cold | extracted core | met |
-| spurs_mismatch, 16 samples | at most -32 dBc | -49.7 dBc | tt, sample 5 | extracted core | met |
-| spurs_stretch | at most -40 dBc | -56.7 dBc | ss_cold | extracted core | met (stretch) |
-| spurs_mismatch_stretch | at most -40 dBc | -49.7 dBc | tt, sample 5 | extracted core | met (stretch) |
-| halfheight, eight phases | at most 0.5% of the period | 0.164% | tt | extracted core | met |
-| halfheight_mismatch, 32 samples | at most 0.5% of the period | 0.257% | tt, sample 18 | extracted core | met |
-| compression, input 1 dB point | at least -6 dBm at ss_cold and ff_hot | -4.76 dBm | ss_cold (-3.40 dBm at ff_hot) | extracted core | met |
-| noise_figure, 290 K source | at most 12 dB | 11.49 dB | ff_hot (9.19 dB at best) | extracted core, model's folding | met |
-| noise_figure_stretch | at most 9 dB | 11.49 dB | ff_hot | extracted core, model's folding | missed (stretch) |
-| power | at most 14 mW at tt | 13.38 mW | tt | extracted core | met |
-| model_gain, model against transistors | at most 1 dB | 0.26 dB | ff_hot (0.24 dB at tt) | model and extracted core | met |
-| core_halfheight (gp_input_core) | at most 0.5% of the period | 0.165% | tt | extracted core | met |
-| phase_gen_halfheight (gp_phase_gen) | at most 0.5% of the period | 0.057% | tt | extracted generator | met |
+| gain, at -26 dBm into 2 pF | at least -10 dB | +0.88 dB | ff_hot (+1.40 dB at best) | extracted core | met |
+| spurs | at most -32 dBc | -54.8 dBc | ss_cold | extracted core | met |
+| spurs_mismatch, 16 samples | at most -32 dBc | -47.2 dBc | tt, sample 6 | extracted core | met |
+| spurs_stretch | at most -40 dBc | -54.8 dBc | ss_cold | extracted core | met (stretch) |
+| spurs_mismatch_stretch | at most -40 dBc | -47.2 dBc | tt, sample 6 | extracted core | met (stretch) |
+| halfheight, eight phases | at most 0.5% of the period | 0.178% | tt | extracted core | met |
+| halfheight_mismatch, 32 samples | at most 0.5% of the period | 0.389% | tt, sample 31 | extracted core | met |
+| compression, input 1 dB point | at least -6 dBm at ss_cold and ff_hot | -2.24 dBm | ss_cold (-0.93 dBm at ff_hot) | extracted core | met |
+| noise_figure, 290 K source | at most 12 dB | 9.93 dB | ff_hot (7.70 dB at best) | extracted core, model's folding | met |
+| noise_figure_stretch | at most 9 dB | 9.93 dB | ff_hot (8.63 dB at tt) | extracted core, model's folding | missed (stretch) |
+| power | at most 14 mW at tt | 12.69 mW | tt | extracted core | met |
+| model_gain, model against transistors | at most 1 dB | 0.087 dB | ss_cold (0.006 dB at tt) | model and extracted core | met |
+| gate_peak (the project's) | at most 1.95 V | 1.996 V | ff_hot (1.908 V at tt) | extracted core | missed, in signoff/pending |
+| halfheight_supply (the project's) | at most 0.5% of the period | 0.193% | ss_cold | extracted core | met |
+| halfheight_mismatch_corners (the project's), 16 samples at ss_cold and ff_hot | at most 0.5% of the period | 0.458% | ss_cold, sample 7 | extracted core | met |
+| core_halfheight (gp_input_core) | at most 0.5% of the period | 0.178% | tt | extracted core | met |
+| phase_gen_halfheight (gp_phase_gen) | at most 0.5% of the period | 0.148% | ss_cold | extracted generator | met |
+
+The rows marked as the project's are not in the locked limits. They live in signoff/gaspath.toml with the parts that they guard: gate_peak with the phase generator's last stage, halfheight_supply with the phases_supply testbench and the decoupling in gp_input_core, and halfheight_mismatch_corners with the smaller receivers and NAND gates, whose random width error is largest at ss_cold. gate_peak was missed after three recorded attempts (doc/attempts/, listed in the row's out_of_reach), so gaspath ends in SIGNOFF OPEN rather than SIGNOFF PASS until it is met.
 
 Both drawn cells have zero DRC errors in the kit's KLayout deck and in Magic's rules, and match their schematics in LVS. The planted faults are caught in the same run:
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
-| slice_mis_sized | the slice's second inverter drawn with its PMOS at the NMOS's 9 um, schematic and layout | halfheight | 7.76% at ss_cold |
-| long_receiver_branch | clock i's branch to slice 0 routed the long way round on met5, 31.6 fF more on the net | core_halfheight | 1.46% at ss_cold |
-| readout_switch_digit | path 1's output switch at 1.8 um for 18 um (one finger) | spurs | -29.0 dBc at ff_hot (-30.0 to -29.0 dBc at the three corners) |
+| slice_mis_sized | the slice's second inverter drawn with its PMOS at the NMOS's 5.57 um, schematic and layout | halfheight | 13.3% at ss_cold |
+| long_receiver_branch | clock i's branch to slice 0 routed the long way round on met5, about 32 fF more on the net | core_halfheight | 1.61% at ss_cold |
+| readout_switch_digit | path 1's output switch at 3.6 um for 36 um (one finger) | spurs | -30.1 dBc at ss_cold (-31.1 to -30.1 dBc at the three corners) |
 
-The readout switch fault moves the model as well. One run of the model bench at tt on a copy with the patch applied (`signoff sim signoff/gaspath.toml model --corner tt`) measured 468 ohm on that switch and 55 ps of readout settling, and the model's predicted spur went from -58.7 dBc without the patch (run above) to -28.7 dBc with it, against -29.6 dBc from the transistor run in the same bench.
+With the readout switch fault the model bench's predicted spur moved from -58.7 dBc to -28.7 dBc at tt when the switches were 18 um, against -29.6 dBc from the transistor run in the same bench (one run on a patched copy). It was not rerun with the 36 um switches.
+
+### Power and the budgets
+
+The converter draws 12.69 mW at tt. A phases run at tt with the two generators on supplies of their own (made by hand from the phases testbench) split it into 7.26 mW for the input generator, 2.08 mW for the output generator and 3.35 mW for the follower, its mirror and the reference. The plan allowed 6.5 and 2.0 mW for the generators. Receivers and NAND gates small enough for 6.5 mW raised the random width error past the mismatch rows at ss_cold, so the generators keep more device area and the follower runs at 1.7 mA rather than 2.2 mA to hold the total within 12.7 mW. doc/design_notes.rst gives the attempts.
+
+The switch gates reach 1.996 V at ff_hot for about 25 ps before each falling edge, 0.10 V above the 1.9 V supply and 0.2 V above the kit's 1.8 V device rating. The peak is set by the edge rate of the last stage's input, not by its size, and the three attempts to bring it within 1.95 V are in doc/attempts/.
 
 ### Model
 
-gaspath/model.py computes the harmonic transfer functions of both commutators from the Fourier coefficients of trapezoidal phases with their own half-height crossings and edges, the switched-RC kernel of each path with the source resistance and Ron in series, each output path's readout settling, the charge that each read shares between the readout node and its path (a = Cro / (C + Cro), 0.028 to 0.040) against the path's refresh through Rs + Ron, and the follower's complex gain. The model bench takes each parameter from block runs at the corner and compares the model's gain with a 60 ns transistor run of the converter. Without the charge sharing the model's gain was 0.24, 0.25 and 0.26 dB above the transistors' at tt, ss_cold and ff_hot (the run of the table above). The sharing takes 0.27 to 0.34 dB off the wanted tone, and the model's gain is then 0.06, 0.02 and 0.08 dB below the transistors' (`signoff sim signoff/gaspath.toml model --corner CORNER --samples 0` at commit 9aa679c). Its tests in tests/test_model.py hold it to known answers, among them the sum rule of matched phases, the -45 degree kernel phase, mirrored errors of both signs, edges that do not matter at a fixed half-height duration, the 2-cycle and 4-cycle spur patterns of the clock-imperfections paper, the loss of a = 0.1 before refresh (1.12 dB at 450 MHz), and an exact solution of ideal switches with the sharing. doc/datasheet.rst compares the model's tones with the transistors' for both patterns.
+gaspath/model.py computes the harmonic transfer functions of both commutators from the Fourier coefficients of trapezoidal phases with their own half-height crossings and edges, the switched-RC kernel of each path with the source resistance and Ron in series, each output path's readout settling, the charge that each read shares between the readout node and its path (a = Cro / (C + Cro), 0.05 to 0.07 with the present follower) against the path's refresh through Rs + Ron, and the follower's complex gain. The model bench takes each parameter from block runs at the corner and compares the model's gain with a 60 ns transistor run of the converter. The model's gain lies within 0.09 dB of the transistors' at the three corners (the table above), where it read 0.24 to 0.26 dB high before the charge sharing. Its tests in tests/test_model.py hold it to known answers, among them the sum rule of matched phases, the -45 degree kernel phase, mirrored errors of both signs, edges that do not matter at a fixed half-height duration, the 2-cycle and 4-cycle spur patterns of the clock-imperfections paper, the loss of a = 0.1 before refresh (1.12 dB at 450 MHz), and an exact solution of ideal switches with the sharing. doc/datasheet.rst compares the model's tones with the transistors' for both patterns.
 
-The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The model folds the source and input switch noise over the clock harmonics (1.45 to 1.65 dB) and refers the rest through the converter's gain rather than the on-state path's (2.5 to 2.8 dB more), with matched, sharp phases, the corner's Ron and C of path 0 from an ac run in the same deck, and the charge sharing with the readout capacitance of a second readout in that deck. The ideal factor pi^2/8 that stood in before gave 10.1 dB at ff_hot. The charge sharing raised the noise figure to 10.35 dB at tt, 9.36 dB at ss_cold and 11.73 dB at ff_hot (`signoff sim signoff/gaspath.toml noise --corner CORNER --samples 0` at commit 9aa679c), so the noise rows of the table above read 0.17 to 0.24 dB low. signoff/pending lists every row and part that is not met or not built, with its reason.
+The noise figure is an estimate from .noise of the on-state path (input phase 0 and output phase 0 held on by DC clock levels) at 50 MHz, because ngspice has no periodic noise analysis and its devices are silent in transient. The model folds the source and input switch noise over the clock harmonics and refers the rest through the converter's gain rather than the on-state path's, with matched, sharp phases, the corner's Ron and C of path 0 from an ac run in the same deck, and the charge sharing with the readout capacitance of a second readout in that deck. signoff/pending lists every row and part that is not met or not built, with its reason.
 
-The power of 13.38 mW is within the 14 mW row but above the 13 mW that the plan allowed once the core was drawn, and the 1 dB point of -4.76 dBm is below the -3 dBm that the plan expected of a 1.5 mA follower, because the bias was set at the least value that holds -5 dBm. doc/design_notes.rst gives both with their causes. The switch gates reach 2.03 V at ff_hot for a few picoseconds before each falling edge, 0.13 V above the 1.9 V supply and 0.23 V above the kit's 1.8 V device rating, from the last stage's input coupling through its own gate-drain overlap. No row covers this.
-
-The phases and noise benches were also run at five crossings of process, supply, temperature and passives (`make crossings`, outside CI), before the noise bench took the model's folding. Every crossing meets 0.2% systematic and 0.5% over 32 mismatch samples, and doc/crossings.rst has the table with the run that made it.
+The phases and noise benches were also run at five crossings of process, supply, temperature and passives (`make crossings`, outside CI) on the sources of commit f93bd27. Three crossings are met. At ss, 1.7 V, 85 C the input phases are up to 0.62% narrow (0.93% over 32 mismatch samples), and at ff, 1.9 V, -20 C up to 0.82% narrow (0.97%), because the resized slice tracks the corners along the process and temperature diagonal but not across it. doc/crossings.rst has the table with the run that made it, signoff/pending lists both crossings, and doc/design_notes.rst gives the attempt that mended them and missed the mismatch row at ss_cold by 0.001%.
 
 ### Sweeps
 
-The long sweeps run outside CI and keep their results in doc/tables/, each table naming the command, date and commit that made it, and `make plots` draws doc/plots/ from them. At tt the strongest spurs are at 50 MHz (-61.6 dBc) and at the 350 MHz image (-61.7 dBc). The strongest bins above the spur limit are the 1150 MHz and 1450 MHz harmonic tones (-12.9 dBc and -30.7 dBc) and the 1900 MHz and 300 MHz clock tones (-27.3 dBc and -27.8 dBc), which no row limits. The model's gain lies within 0.06 dB of the transistors' at 1.425, 1.45 and 1.475 GHz, and its worst spur against a 2-cycle or 4-cycle width error within 2.2 dB of theirs (the model higher) at 0.5, 1 and 2% of the period.
+The long sweeps run outside CI and keep their results in doc/tables/, each table naming the command, date and commit that made it, and `make plots` draws doc/plots/ from them. The compression, spectrum, two-tone and pin tables were rerun on the sources of commit f93bd27. At tt the strongest limited spurs are at 50 MHz (-56.7 dBc) and at the 350 MHz image (-62.3 dBc). The strongest bins above the spur limit are the 1150 MHz and 1450 MHz harmonic tones (-11.7 dBc and -28.7 dBc) and the 300 MHz and 1900 MHz clock tones (-24.8 dBc and -25.1 dBc), which no row limits. The input frequency and width error sweeps (doc/tables/fin.csv and width.csv) were not rerun and are from the earlier output side (1.18 mA follower, 18 um output switches), where the model's gain lay within 0.06 dB of the transistors' at 1.425, 1.45 and 1.475 GHz, and its worst spur against a 2-cycle or 4-cycle width error within 2.2 dB of theirs (the model higher) at 0.5, 1 and 2% of the period.
 
 ![gain and spurs against input frequency](doc/plots/fin.png)
 
@@ -129,19 +138,20 @@ The long sweeps run outside CI and keep their results in doc/tables/, each table
 
 The design has no feedback amplifier and no self-biased block, so no stability or start-up row applies. It has no logic, because the clocks come from outside the block.
 
-CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time` around `signoff sim ... --samples 0` on 2026-12-23, with the drawn cells extracted and merged:
+CPU time of one run of each testbench at tt on this machine, from `/usr/bin/time` around `signoff sim ... --corner tt --samples 0` on 2026-12-23, with the drawn cells extracted and merged. The eight runs ran at the same time on eight cores, so each took somewhat longer than it would alone (the converter took 100 s alone).
 
 | Testbench | Contents | CPU time |
 |---|---|---|
-| converter | 120 ns transient at 5 ps, FFT of the last 80 ns | 58 s |
-| phases | 10 ns transient, half-height durations of the eight phases | 8 s |
-| compression | fourteen input levels from -26 to 0 dBm, 30 ns each | 91 s |
-| noise | .op, .ac and .noise of the on-state path, and the model's folding | 4 s |
-| model | block runs, a 6 ns phase run and a 60 ns converter run, and the model | 22 s |
-| core (gp_input_core) | 10 ns transient, the four input phases | 7 s |
-| phase_gen (gp_phase_gen) | 10 ns transient, the four output phases | 7 s |
+| converter | 120 ns transient at 5 ps, FFT of the last 80 ns | 125 s |
+| phases | 10 ns transient, half-height durations of the eight phases | 25 s |
+| phases_supply | 16 ns transient behind 1 nH and 0.5 ohm in each rail | 37 s |
+| compression | fifteen input levels from -26 to +3 dBm, 30 ns each | 186 s |
+| noise | .op, .ac and .noise of the on-state path, and the model's folding | 15 s |
+| model | block runs, a 6 ns phase run and a 60 ns converter run, and the model | 57 s |
+| core (gp_input_core) | 10 ns transient, the four input phases | 26 s |
+| phase_gen (gp_phase_gen) | 10 ns transient, the four output phases | 18 s |
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME) took 6 min 40 s of wall time with 6 jobs on an 8-core machine shared with the sweeps (commit 19a1fab), and 15 min 45 s with `JOBS=2` pinned to two cores (commit 8a70830), with the same figures, on 2026-12-23. The converter's 16 mismatch samples take most of it, and the readout switch fault adds three converter runs.
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME, commit f93bd27, 2026-12-23) took 15 min 51 s of wall time and 80 CPU minutes with `JOBS=6` pinned to six cores, while a second clone ran with `JOBS=2` pinned to the other two cores and took 42 min 28 s and 75 CPU minutes, with the same figures. Both miss the aims of 30 minutes on two cores and 50 CPU minutes. The converter bench now takes about 1.7 times the CPU time that it did with the first drawn core, and it runs 22 times (three corners, 16 mismatch samples and the readout switch fault at three corners), and the two project rows on mismatch and the packaged supply add 35 phases-length runs. A shorter converter record for the mismatch rows would need a second converter testbench, because the locked rows name converter.spur_dbc.
 
 ## Use
 
