@@ -70,7 +70,7 @@ Because the extraction has no resistance either, `make layout` prints the series
 | ss_cold | 59.16 pF | 0.009 ohm | 0.134 ohm |
 | ff_hot | 59.21 pF | 0.009 ohm | 0.188 ohm |
 
-Against the core without the wide routes, the decoupling block and the ring, the extraction puts 25.4 fF between rf and vss (6.5 fF before), 237 to 240 fF between each path and vss (213 to 215 fF), 7.9 to 10.1 fF between pairs of paths (0.8 to 2.5 fF) and 26.9 to 27.2 fF on each clock input (5.2 to 5.5 fF). The slower clock inputs narrow all four input phases alike, and `signoff run signoff/gp_input_core.toml` gives core_halfheight of 0.137%, 0.175% and 0.066% at tt, ss_cold and ff_hot, against 0.165%, 0.136% and 0.077% before. The phases bench at tt (`signoff sim signoff/gaspath.toml phases --corner tt`) gives 0.137%, and 0.333% at worst over its 32 mismatch samples, against 0.164% and 0.257%. Reversing the order of the devices in the earlier core's netlist alone moved that worst to 0.269% and one phase's spread from 0.051% to 0.076%, because the fixed seeds then fall on other devices, so 32 samples do not tell the two layouts apart.
+Against the core without the wide routes, the decoupling block and the ring, the extraction puts 25.4 fF between rf and vss (6.5 fF before), 237 to 240 fF between each path and vss (213 to 215 fF), 7.9 to 10.1 fF between pairs of paths (0.8 to 2.5 fF) and 26.9 to 27.2 fF on each clock input (5.2 to 5.5 fF). The slower clock inputs narrow all four input phases alike. With the first drawn slice, before it was resized, `signoff run signoff/gp_input_core.toml` gave core_halfheight of 0.137%, 0.175% and 0.066% at tt, ss_cold and ff_hot, against 0.165%, 0.136% and 0.077% before. The phases bench at tt (`signoff sim signoff/gaspath.toml phases --corner tt`) gave 0.137%, and 0.333% at worst over its 32 mismatch samples, against 0.164% and 0.257%. The results below are for the resized slice. Reversing the order of the devices in the earlier core's netlist alone moved that worst to 0.269% and one phase's spread from 0.051% to 0.076%, because the fixed seeds then fall on other devices, so 32 samples do not tell the two layouts apart.
 
 ## Results
 
