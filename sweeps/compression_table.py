@@ -1,12 +1,11 @@
 """Writes doc/tables/compression.csv from the post logs of a make sweep-compression run."""
 
-import argparse
 import re
 import sys
 from pathlib import Path
 
 from gaspath.compression import CompressionError, level_name, p1db_dbm
-from sweeps.tables import TableError, parse_figures, provenance, write_table
+from sweeps.tables import TableError, parse_figures, table_main
 
 TARGET = "sweep-compression"
 SCRIPT = "sweeps/compression_table.py"
@@ -87,28 +86,7 @@ def render(folder, corners):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="the --out folder of the signoff sim run")
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--corners", required=True, help="the corners of the run, with commas between them")
-    parser.add_argument("--command", required=True, help="the signoff sim command that made the folder")
-    arguments = parser.parse_args()
-
-    corners = [name for name in arguments.corners.split(",") if name]
-    try:
-        if not corners:
-            raise TableError("no corners given")
-        notes, columns, rows, misses = render(arguments.folder, corners)
-        comments = provenance(TARGET, SCRIPT, arguments.command) + notes
-        write_table(arguments.output, comments, columns, rows)
-    except (TableError, OSError) as error:
-        print(f"compression table: {error}", file=sys.stderr)
-        return 1
-
-    print(f"wrote {arguments.output}")
-    for corner, miss in misses.items():
-        print(f"compression table: {corner} missed: {miss}", file=sys.stderr)
-    return 1 if misses else 0
+    return table_main("compression table", __doc__, TARGET, SCRIPT, render)
 
 
 if __name__ == "__main__":

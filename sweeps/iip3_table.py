@@ -1,11 +1,9 @@
 """Writes doc/tables/iip3.csv from the post logs of a make sweep-iip3 run."""
 
-import argparse
 import sys
-from pathlib import Path
 
 from gaspath import twotone
-from sweeps.tables import TableError, post_figures, provenance, swept_runs, write_table
+from sweeps.tables import TableError, post_figures, swept_runs, table_main
 
 TARGET = "sweep-iip3"
 SCRIPT = "sweeps/iip3_table.py"
@@ -117,30 +115,8 @@ def numbers(text, what):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="the --out folder of the signoff sim run")
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--corners", required=True, help="the corners of the run, with commas between them")
-    parser.add_argument("--levels", required=True, help="the levels of the run in dBm, with commas between them")
-    parser.add_argument("--command", required=True, help="the signoff sim command that made the folder")
-    arguments = parser.parse_args()
-
-    corners = [name for name in arguments.corners.split(",") if name]
-    try:
-        if not corners:
-            raise TableError("no corners given")
-        levels = numbers(arguments.levels, "levels")
-        notes, columns, rows, misses = render(arguments.folder, corners, levels)
-        comments = provenance(TARGET, SCRIPT, arguments.command) + notes
-        write_table(arguments.output, comments, columns, rows)
-    except (TableError, OSError) as error:
-        print(f"iip3 table: {error}", file=sys.stderr)
-        return 1
-
-    print(f"wrote {arguments.output}")
-    for (corner, level), miss in misses.items():
-        print(f"iip3 table: {corner} at {level:g} dBm missed: {miss}", file=sys.stderr)
-    return 1 if misses else 0
+    return table_main("iip3 table", __doc__, TARGET, SCRIPT, render, levels=lambda text: numbers(text, "levels"),
+                      missed=lambda key: f"{key[0]} at {key[1]:g} dBm")
 
 
 if __name__ == "__main__":

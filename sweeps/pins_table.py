@@ -1,11 +1,10 @@
 """Writes doc/tables/pins.csv from the post logs of a make sweep-pins run."""
 
-import argparse
 import sys
 from pathlib import Path
 
 from gaspath import pins
-from sweeps.tables import TableError, post_figures, provenance, write_table
+from sweeps.tables import TableError, post_figures, table_main
 
 TARGET = "sweep-pins"
 SCRIPT = "sweeps/pins_table.py"
@@ -48,28 +47,7 @@ def render(folder, corners):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="the --out folder of the signoff sim run")
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--corners", required=True, help="the corners of the run, with commas between them")
-    parser.add_argument("--command", required=True, help="the signoff sim command that made the folder")
-    arguments = parser.parse_args()
-
-    corners = [name for name in arguments.corners.split(",") if name]
-    try:
-        if not corners:
-            raise TableError("no corners given")
-        notes, columns, rows, misses = render(arguments.folder, corners)
-        comments = provenance(TARGET, SCRIPT, arguments.command) + notes
-        write_table(arguments.output, comments, columns, rows)
-    except (TableError, OSError) as error:
-        print(f"pins table: {error}", file=sys.stderr)
-        return 1
-
-    print(f"wrote {arguments.output}")
-    for corner, miss in misses.items():
-        print(f"pins table: {corner} missed: {miss}", file=sys.stderr)
-    return 1 if misses else 0
+    return table_main("pins table", __doc__, TARGET, SCRIPT, render)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 """Committed CSV tables of the sweeps: comment lines that name their origin, then a header and rows."""
 
+import argparse
 import csv
 import io
 import math
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -182,3 +184,37 @@ def swept_runs(folder, bench, corner, parameter):
             raise TableError(f"{path}: a second run at {parameter} = {value:g}")
         runs[value] = path
     return runs
+
+
+def corner_list(text):
+    corners = [name for name in text.split(",") if name]
+    if not corners:
+        raise TableError("no corners given")
+    return corners
+
+
+def table_main(label, description, target, script, render, levels=None, missed=str):
+    """Command line of a sweep table: read the run folder, write the table even when a point
+    missed, and exit 1 when one did or when the table could not be made. levels, when given,
+    parses a --levels option that render takes after the corners."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", type=Path, help="the --out folder of the signoff sim run")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--corners", required=True, help="the corners of the run, with commas between them")
+    if levels:
+        parser.add_argument("--levels", required=True, help="the levels of the run in dBm, with commas between them")
+    parser.add_argument("--command", required=True, help="the signoff sim command that made the folder")
+    arguments = parser.parse_args()
+
+    try:
+        extra = [levels(arguments.levels)] if levels else []
+        notes, columns, rows, misses = render(arguments.folder, corner_list(arguments.corners), *extra)
+        write_table(arguments.output, provenance(target, script, arguments.command) + notes, columns, rows)
+    except (TableError, OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"wrote {arguments.output}")
+    for key, miss in misses.items():
+        print(f"{label}: {missed(key)} missed: {miss}", file=sys.stderr)
+    return 1 if misses else 0

@@ -9,7 +9,7 @@ from PIL import Image
 
 from gaspath.compression import level_name
 from gaspath.plan import TonePlan
-from sweeps import compression_table, plots, spectrum_table
+from sweeps import compression_table, plots, spectrum_table, tables
 from sweeps.tables import TableError, commit_label, provenance, read_table, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -168,7 +168,7 @@ def test_compression_known_answer(tmp_path):
 def test_compression_keeps_a_corner_that_missed(tmp_path, monkeypatch):
     post_log(tmp_path / "run", "ss_cold", drop_gains(2.0), expected_point(2.0))
     output = tmp_path / "doc" / "compression.csv"
-    monkeypatch.setattr(compression_table, "provenance", lambda *arguments: list(FIXED))
+    monkeypatch.setattr(tables, "provenance", lambda *arguments: list(FIXED))
     monkeypatch.setattr(sys, "argv", ["compression_table", str(tmp_path / "run"), str(output),
                                       "--corners", "ss_cold,ff_hot", "--command", "signoff sim"])
 
