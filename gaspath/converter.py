@@ -14,7 +14,7 @@ from gaspath.worst import print_figures, worst
 
 MHZ = 1e6
 
-# 80 ns after settling, so every tone of the plan falls on a 12.5 MHz bin
+# the converter bench's window, 80 ns after settling, so every tone of the plan falls on a 12.5 MHz bin
 START = 40e-9
 STOP = 120e-9
 
@@ -36,16 +36,17 @@ def dbc(amplitude, reference):
     return 20 * math.log10(amplitude / reference)
 
 
-def figures(time, values, plan):
-    """The bench's figures, in print order, from the output voltage against time and the deck's tone plan."""
-    resolution = 1 / (STOP - START)
+def figures(time, values, plan, start=START, stop=STOP):
+    """The bench's figures, in print order, from the output voltage against time over start <= t < stop and
+    the deck's tone plan."""
+    resolution = 1 / (stop - start)
     try:
         plan.check(resolution)
     except PlanError as error:
         raise ConverterError(str(error)) from None
 
     # the wanted tone must stand above everything else in the band, or every level below is read against noise
-    frequencies, spectrum = amplitude_spectrum(time, values, START, STOP)
+    frequencies, spectrum = amplitude_spectrum(time, values, start, stop)
     peak, _ = strongest(frequencies, spectrum, *PEAK_BAND)
     if abs(peak - plan.wanted) > resolution / 2:
         raise ConverterError(f"the strongest tone from {megahertz(PEAK_BAND[0])} to {megahertz(PEAK_BAND[1])} MHz is "
@@ -53,7 +54,7 @@ def figures(time, values, plan):
 
     classes = plan.classes()
     tones = sorted({frequency for members in classes.values() for frequency in members})
-    amplitudes = dict(zip(tones, tone_amplitudes(time, values, tones, START, STOP)))
+    amplitudes = dict(zip(tones, tone_amplitudes(time, values, tones, start, stop)))
     wanted = amplitudes[plan.wanted]
     levels = {frequency: dbc(amplitudes[frequency], wanted) for frequency in tones}
     spurs = {f"spur_{label(frequency)}_dbc": levels[frequency] for frequency in classes["spur"]}
@@ -71,14 +72,49 @@ def figures(time, values, plan):
     return result
 
 
-def main():
+def parse(arguments):
+    """The record's window from --start SECONDS and --stop SECONDS, given both or neither."""
+    window = {}
+    words = list(arguments)
+    while words:
+        word = words.pop(0)
+        if word not in ("--start", "--stop"):
+            raise ValueError(f"unknown argument {word!r}; the options are --start SECONDS and --stop SECONDS")
+        if word in window:
+            raise ValueError(f"{word} is given twice")
+        if not words:
+            raise ValueError(f"{word} needs a time in seconds")
+        text = words.pop(0)
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{word} is not a number: {text!r}") from None
+        if not 0 <= value < 1e-6:
+            raise ValueError(f"{word} of {text} s is not a time within a record")
+        window[word] = value
+    if not window:
+        return START, STOP
+    if len(window) == 1:
+        raise ValueError("--start and --stop must be given together")
+    start, stop = window["--start"], window["--stop"]
+    if not stop > start:
+        raise ValueError(f"the window from {start:g} s to {stop:g} s is empty")
+    return start, stop
+
+
+def main(arguments=()):
+    try:
+        start, stop = parse(arguments)
+    except ValueError as error:
+        print(f"converter: {error}", file=sys.stderr)
+        return 2
     directory = os.environ.get("SIGNOFF_DIR")
     try:
         if not directory:
             raise ConverterError("SIGNOFF_DIR is not set")
         plan = read_plan(Path(directory) / FILE)
         waves = read_waves(Path(directory) / "converter.txt", ["v(out)"])
-        result = figures(waves["time"], waves["v(out)"], plan)
+        result = figures(waves["time"], waves["v(out)"], plan, start, stop)
     except (ConverterError, PlanError, SpectrumError, WaveformError) as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1
@@ -87,4 +123,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

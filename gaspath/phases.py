@@ -1,4 +1,4 @@
-"""Half-height durations of the eight switch-gate phases, from the phases bench."""
+"""Half-height durations of the eight switch-gate phases, pulse by pulse, from the phases bench."""
 
 import os
 import sys
@@ -78,8 +78,8 @@ def wrap(offset, period):
     return (np.asarray(offset) + period / 2) % period - period / 2
 
 
-def phase_timing(time, values, level, period, start, name="phase"):
-    """Mean half-height width and mean pulse centre, folded into the first pulse's period."""
+def pulse_timing(time, values, level, period, start, name="phase"):
+    """Half-height width of every pulse after start, and the mean pulse centre folded into the first pulse's period."""
     found = pulses(time, values, level, start)
     if not len(found):
         raise MeasurementError(f"{name}: no whole pulse through {level:.3g} V after {start * 1e9:.3g} ns")
@@ -90,21 +90,31 @@ def phase_timing(time, values, level, period, start, name="phase"):
     widths = found[:, 1] - found[:, 0]
     centres = found.mean(axis=1)
     folded = centres[0] + wrap(centres - centres[0], period)
-    return widths.mean(), folded.mean()
+    return widths, folded.mean()
+
+
+def phase_timing(time, values, level, period, start, name="phase"):
+    """Mean half-height width and mean pulse centre."""
+    widths, centre = pulse_timing(time, values, level, period, start, name)
+    return widths.mean(), centre
 
 
 def group_figures(waves, prefix, period, names, level, start):
+    """Signed error of each phase's worst pulse, and each phase's mean error and centre."""
     widths = {}
+    means = {}
     centres = []
     for k, name in enumerate(names):
-        width, centre = phase_timing(waves["time"], waves[name], level, period, start, name)
-        widths[f"{prefix}{k}_width_error_pct"] = 100 * (width - period / 4) / period
+        found, centre = pulse_timing(waves["time"], waves[name], level, period, start, name)
+        errors = 100 * (found - period / 4) / period
+        widths[f"{prefix}{k}_width_error_pct"] = float(errors[np.argmax(np.abs(errors))])
+        means[f"{prefix}{k}_width_mean_pct"] = float(errors.mean())
         centres.append(centre - k * period / 4)
 
     # centres against the group's mean, after each phase's quarter-period step
     offsets = wrap(np.array(centres) - centres[0], period)
     skews = {f"{prefix}{k}_centre_ps": 1e12 * (offset - offsets.mean()) for k, offset in enumerate(offsets)}
-    return widths, skews
+    return widths, means, skews
 
 
 def spans(begins, ends, start):
@@ -186,16 +196,19 @@ def measure(path, vdd, start=SETTLE):
     level = vdd / 2
 
     widths = {}
+    means = {}
     centres = {}
     for prefix, (period, group) in GROUPS.items():
-        group_widths, group_centres = group_figures(waves, prefix, period, group, level, start)
+        group_widths, group_means, group_centres = group_figures(waves, prefix, period, group, level, start)
         widths.update(group_widths)
+        means.update(group_means)
         centres.update(group_centres)
 
     # signoff refuses a figure that meets a lone max only by being negative
     _, value = worst(widths, score=abs)
     figures = {"width_error_pct": abs(value)}
     figures.update(widths)
+    figures.update(means)
     figures.update(centres)
     figures.update(stage_figures(waves, level, start))
 
@@ -213,10 +226,11 @@ def measure_group(path, vdd, prefix, start=SETTLE):
     """Widths and gate extremes of one group alone, for the benches of the drawn cells."""
     period, group = GROUPS[prefix]
     waves = read_waves(path, group)
-    widths, centres = group_figures(waves, prefix, period, group, vdd / 2, start)
+    widths, means, centres = group_figures(waves, prefix, period, group, vdd / 2, start)
     _, value = worst(widths, score=abs)
     figures = {"width_error_pct": abs(value)}
     figures.update(widths)
+    figures.update(means)
     figures.update(centres)
     figures.update(gate_extremes(waves, start, [prefix]))
     return figures

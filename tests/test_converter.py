@@ -48,9 +48,9 @@ def write_plan(directory, fin):
     (Path(directory) / "converter_plan.txt").write_text("\n".join(lines) + "\n")
 
 
-def run(monkeypatch, capsys, directory):
+def run(monkeypatch, capsys, directory, arguments=()):
     monkeypatch.setenv("SIGNOFF_DIR", str(directory))
-    code = converter.main()
+    code = converter.main(arguments)
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -221,6 +221,75 @@ def test_bad_records_fail_without_figures(tmp_path, monkeypatch, capsys, make, m
     assert message in err
 
 
+# the packaged-supply bench records 40 ns after 40 ns of settling, on 25 MHz bins
+SHORT = ["--start", "40e-9", "--stop", "80e-9"]
+
+
+def test_known_tones_in_a_40_ns_window(tmp_path, monkeypatch, capsys):
+    figures = converter.figures(*output(KNOWN, stop=80e-9), PLAN, 40e-9, 80e-9)
+    assert figures["peak_mhz"] == pytest.approx(450)
+    assert figures["gain_db"] == pytest.approx(3.0, abs=0.01)
+    assert figures["spur_dbc"] == pytest.approx(-30, abs=0.01)
+    assert figures["image_dbc"] == pytest.approx(-40, abs=0.01)
+    assert figures["clock_dbc"] == pytest.approx(-20, abs=0.01)
+
+    write(tmp_path, *output(KNOWN, stop=80e-9))
+    code, out, err = run(monkeypatch, capsys, tmp_path, SHORT)
+    assert code == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert float(printed["spur_1250_dbc"]) == pytest.approx(-30, abs=0.01)
+    assert float(printed["image_dbc"]) == pytest.approx(-40, abs=0.01)
+
+    # the bench's own 80 ns window does not fit the short record
+    code, out, err = run(monkeypatch, capsys, tmp_path)
+    assert code != 0 and out == "" and "too short" in err
+
+
+@pytest.mark.parametrize("arguments, image", [(SHORT, -40), (["--start", "80e-9", "--stop", "120e-9"], -25)])
+def test_window_reads_its_own_part_of_the_record(tmp_path, monkeypatch, capsys, arguments, image):
+    time, first = output(KNOWN)
+    _, second = output({**KNOWN, 350: level(-25, WANTED)})
+    values = np.where(time < 80e-9 - 2.5e-12, first, second)
+    write(tmp_path, time, values)
+    code, out, err = run(monkeypatch, capsys, tmp_path, arguments)
+    assert code == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert float(printed["image_dbc"]) == pytest.approx(image, abs=0.01)
+    assert float(printed["spur_dbc"]) == pytest.approx(max(image, -30), abs=0.01)
+
+
+def test_window_off_the_plan_bins_fails(tmp_path, monkeypatch, capsys):
+    # 30 ns gives 33.3 MHz bins, on which the 50 MHz products do not fall
+    write(tmp_path, *output(KNOWN))
+    code, out, err = run(monkeypatch, capsys, tmp_path, ["--start", "40e-9", "--stop", "70e-9"])
+    assert code != 0 and out == ""
+    assert "off the record's 33.3333 MHz bins" in err
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["--start"], "--start needs a time"),
+        (["--start", "40e-9", "--stop"], "--stop needs a time"),
+        (["--start", "40ns", "--stop", "80e-9"], "--start is not a number"),
+        (["--start", "40e-9"], "given together"),
+        (["--stop", "80e-9"], "given together"),
+        (["--start", "80e-9", "--stop", "40e-9"], "is empty"),
+        (["--start", "40e-9", "--stop", "40e-9"], "is empty"),
+        (["--start", "-1e-9", "--stop", "40e-9"], "not a time within a record"),
+        (["--start", "40e-9", "--stop", "2"], "not a time within a record"),
+        (["--start", "40e-9", "--start", "40e-9", "--stop", "80e-9"], "given twice"),
+        (["--window", "40e-9"], "unknown argument"),
+    ],
+)
+def test_garbled_window_fails_without_figures(tmp_path, monkeypatch, capsys, arguments, message):
+    write(tmp_path, *output(KNOWN))
+    code, out, err = run(monkeypatch, capsys, tmp_path, arguments)
+    assert code == 2
+    assert out == ""
+    assert message in err
+
+
 def test_unset_directory_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert converter.main() != 0
@@ -239,3 +308,11 @@ def test_module_exit_code(tmp_path):
     passed = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert passed.returncode == 0, passed.stderr
     assert "spur_dbc = " in passed.stdout
+
+    write(tmp_path, *output(KNOWN, stop=80e-9))
+    passed = subprocess.run(command + SHORT, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert passed.returncode == 0, passed.stderr
+    printed = dict(line.split(" = ") for line in passed.stdout.splitlines())
+    assert float(printed["spur_dbc"]) == pytest.approx(-30, abs=0.01)
+    failed = subprocess.run(command + ["--start"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert failed.returncode == 2 and failed.stdout == ""

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gaspath import phases
-from gaspath.phases import FALL, RISE, MeasurementError, crossings, measure, phase_timing
+from gaspath.phases import FALL, RISE, MeasurementError, crossings, measure, phase_timing, pulse_timing
 from gaspath.waves import WaveformError
 
 VDD = 1.8
@@ -98,10 +98,12 @@ def test_half_height_width_and_centre():
     assert width == pytest.approx(0.26e-9, abs=1e-15)
     assert centre == pytest.approx(1.33e-9, abs=1e-15)
 
-    # widths alternating 250 and 270 ps average to 260 ps
+    # widths alternating 250 and 270 ps average to 260 ps, and each pulse keeps its own
     ends = [t + (0.25e-9 if n % 2 else 0.27e-9) for n, t in enumerate(rises)]
     width, _ = phase_timing(time, square(time, rises, ends), VDD / 2, period, 1e-9)
     assert width == pytest.approx(0.26e-9, abs=1e-15)
+    widths, _ = pulse_timing(time, square(time, rises, ends), VDD / 2, period, 1e-9)
+    assert widths == pytest.approx([0.27e-9, 0.25e-9, 0.27e-9, 0.25e-9], abs=1e-15)
 
 
 def test_figures_of_known_phases(tmp_path):
@@ -114,6 +116,8 @@ def test_figures_of_known_phases(tmp_path):
     assert figures["in1_width_error_pct"] == pytest.approx(-0.05, abs=1e-5)
     assert figures["out2_width_error_pct"] == pytest.approx(-0.04, abs=1e-5)
     assert figures["width_error_pct"] == pytest.approx(0.2, abs=1e-5)
+    assert figures["in0_width_mean_pct"] == pytest.approx(0.12, abs=1e-5)
+    assert figures["out1_width_mean_pct"] == pytest.approx(0.1, abs=1e-5)
 
     assert figures["receiver_i_rise_minus_fall_ps"] == pytest.approx(3, abs=1e-3)
     assert figures["receiver_q_rise_minus_fall_ps"] == pytest.approx(1, abs=1e-3)
@@ -156,6 +160,57 @@ def test_worst_is_the_largest_magnitude_printed_positive(tmp_path, in_errors, ou
     waves, _ = bench_waves(in_errors=in_errors, out_errors=out_errors)
     figures = measure(write(tmp_path / "phases.txt", waves), VDD)
     assert figures["width_error_pct"] == pytest.approx(expected, abs=1e-5)
+
+
+def varied_phase(time, first, period, errors):
+    """A phase whose pulse n is errors(n) % of the period wider than a quarter period, and the errors of the
+    pulses that the post judges: those rising after the settling time and ending inside the record."""
+    starts = periodic(first, period)
+    ends = [t + period / 4 + errors(n) * period / 100 for n, t in enumerate(starts)]
+    judged = [errors(n) for n, (rise, fall) in enumerate(zip(starts, ends)) if rise >= phases.SETTLE and fall < time[-1]]
+    return square(time, starts, ends), judged
+
+
+def test_alternating_widths_are_not_averaged_away(tmp_path):
+    # ph1 alternates 25.6% and 24.4% of the period, whose mean alone would read about zero
+    waves, _ = bench_waves()
+    waves["v(xdut.xcore.ph1)"], judged = varied_phase(waves["time"], T_IN / 4 + 55 * PS, T_IN,
+                                                      lambda n: 0.6 if n % 2 else -0.6)
+    figures = measure(write(tmp_path / "phases.txt", waves), VDD)
+    assert len(judged) > 6
+    assert abs(figures["in1_width_error_pct"]) == pytest.approx(0.6, abs=1e-5)
+    assert figures["width_error_pct"] == pytest.approx(0.6, abs=1e-5)
+    assert figures["in1_width_mean_pct"] == pytest.approx(np.mean(judged), abs=1e-5)
+    assert abs(figures["in1_width_mean_pct"]) < 0.1
+    assert figures["in0_width_error_pct"] == pytest.approx(0, abs=1e-5)
+
+
+@pytest.mark.parametrize("position", [0, 4, -1])
+@pytest.mark.parametrize("odd, rest", [(0.3, -0.1), (-0.3, 0.1)])
+def test_worst_pulse_keeps_its_sign_wherever_it_stands(tmp_path, position, odd, rest):
+    waves, _ = bench_waves()
+    time = waves["time"]
+    first = 3 * T_IN / 4 + 55 * PS
+    _, judged = varied_phase(time, first, T_IN, lambda n: 0)
+    starts = periodic(first, T_IN)
+    chosen = [n for n, rise in enumerate(starts) if rise >= phases.SETTLE][: len(judged)][position]
+    waves["v(xdut.xcore.ph3)"], judged = varied_phase(time, first, T_IN, lambda n: odd if n == chosen else rest)
+    figures = measure(write(tmp_path / "phases.txt", waves), VDD)
+    assert judged.count(odd) == 1
+    assert figures["in3_width_error_pct"] == pytest.approx(odd, abs=1e-5)
+    assert figures["in3_width_mean_pct"] == pytest.approx(np.mean(judged), abs=1e-5)
+    assert figures["width_error_pct"] == pytest.approx(0.3, abs=1e-5)
+
+
+@pytest.mark.parametrize("errors, expected", [((0.25, -0.1), 0.25), ((-0.1, 0.25), 0.25), ((-0.25, 0.1), -0.25), ((0.1, -0.25), -0.25)])
+def test_worst_pulse_of_an_output_phase_in_both_orders(tmp_path, errors, expected):
+    waves, _ = bench_waves()
+    waves["v(xdut.ph2_2)"], judged = varied_phase(waves["time"], 2 * T_OUT / 4 + 55 * PS, T_OUT,
+                                                  lambda n: errors[n % 2])
+    figures = measure(write(tmp_path / "phases.txt", waves), VDD)
+    assert judged.count(expected) >= 1 and len(judged) >= 2
+    assert figures["out2_width_error_pct"] == pytest.approx(expected, abs=1e-5)
+    assert figures["width_error_pct"] == pytest.approx(abs(expected), abs=1e-5)
 
 
 def run_main(monkeypatch, folder, vdd="1.8", arguments=()):
@@ -274,12 +329,14 @@ def test_settle_leaves_out_the_early_pulses(tmp_path, monkeypatch, capsys):
 
     assert run_main(monkeypatch, tmp_path) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert 0.1 < float(printed["in1_width_error_pct"]) < 0.3
+    assert float(printed["in1_width_error_pct"]) == pytest.approx(0.3, abs=1e-4)
+    assert 0.1 < float(printed["in1_width_mean_pct"]) < 0.2
     assert float(printed["gate_max_v"]) == pytest.approx(2.2)
 
     assert run_main(monkeypatch, tmp_path, arguments=["--settle", "5.2e-9"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["in1_width_error_pct"]) == pytest.approx(0, abs=1e-4)
+    assert float(printed["in1_width_mean_pct"]) == pytest.approx(0, abs=1e-4)
     assert float(printed["gate_max_v"]) == pytest.approx(VDD)
 
 
