@@ -65,9 +65,27 @@ lock:
 # samples run at the first corner alone. The table is written even when a crossing misses
 .PHONY: crossings
 crossings:
-	@command="signoff sim crossings/gaspath.toml phases noise --corner ss_hot,ff_hot_low_supply,ff_cold,ss_cold_passives_low,ff_hot_passives_high --samples 32 -j $(JOBS) --out build/crossings"; \
+	@command="signoff sim crossings/gaspath.toml phases noise --corner ss_cold,ss_cold_high_supply,ss_hot,ss_hot_high_supply,ff_cold_low_supply,ff_cold,ff_hot_low_supply,ff_hot,ss_cold_passives_low,ff_hot_passives_high --samples 32 -j $(JOBS) --out build/crossings"; \
 	echo "$$command"; status=0; $$command || status=$$?; \
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst --command "$$command" || exit 1; \
+	exit $$status
+
+# random width budget of input phase 0 by device, outside CI. The gate-offset runs at each corner stand
+# beside the phases bench's mismatch samples at the slow ones, and tt gives the power for the figure of
+# merit. The table is written even when a run misses
+CONTRIBUTION_CORNERS := ss_cold,ss_hot,tt
+CONTRIBUTION_SAMPLED := ss_cold,ss_hot
+CONTRIBUTION_SAMPLES := 16
+
+.PHONY: contributions
+contributions:
+	@budget="signoff sim crossings/gaspath.toml contributions --corner $(CONTRIBUTION_CORNERS) --samples 0 -j 3 --out build/contributions/budget"; \
+	samples="signoff sim crossings/gaspath.toml phases --corner $(CONTRIBUTION_SAMPLED) --samples $(CONTRIBUTION_SAMPLES) -j 3 --out build/contributions/samples"; \
+	echo "$$budget"; status=0; $$budget || status=$$?; \
+	echo "$$samples"; $$samples || status=$$?; \
+	$(PYTHON) -m sweeps.contributions_table build/contributions doc/tables/contributions.csv \
+		--corners $(CONTRIBUTION_CORNERS) --sampled $(CONTRIBUTION_SAMPLED) --samples $(CONTRIBUTION_SAMPLES) \
+		--power tt --command "$$budget; $$samples" || exit 1; \
 	exit $$status
 
 # transistor sweeps for the committed tables in doc/tables, outside CI. Each table is written even

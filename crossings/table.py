@@ -10,7 +10,7 @@ from pathlib import Path
 
 CONFIG = Path("crossings/gaspath.toml")
 
-SYSTEMATIC_BUDGET = 0.2
+SYSTEMATIC_BUDGET = 0.15
 MISMATCH_LIMIT = 0.5
 NOISE_LIMIT = 12.0
 
@@ -161,7 +161,7 @@ def render(folder, command):
         "The specification allows every combination of process, supply (1.7 V to 1.9 V) and temperature "
         "(-20 C to 85 C), and the resistor and capacitor corners move independently of the transistors. "
         "The sign-off corners cover only tt, ss_cold and ff_hot, so the phases and noise testbenches are also "
-        "run at the five crossings below, outside CI. Both testbenches run once without mismatch and with "
+        "run at every combination of supply and temperature at ss and ff and at two crossings of the passives against the transistors, outside CI. Both testbenches run once without mismatch and with "
         "32 mismatch samples at each crossing, and the noise figure in the table is from the run without mismatch.",
         "",
         f"A crossing is met when the systematic half-height error of every phase is within {SYSTEMATIC_BUDGET}% "

@@ -577,9 +577,10 @@ RISERS = {"q": (0, None), "i": (1, 0), "ib": (2, 3), "qb": (2, None)}
 # the i and ib tracks span one slice pitch, q and qb two; folds in the i and ib risers make
 # up the difference, so that each of these clocks has its partner's met2 and met3
 PARTNERS = {"i": "q", "ib": "qb"}
-# met2 that a fold adds beyond its partner's: q and qb couple to each other more than i and ib
-# do, which leaves ib the lightest clock and ph2 the widest phase; 16 um takes 0.02% off ph2
-FOLD_EXTRA = {"ib": 16.0}
+# met2 that a fold adds beyond its partner's. q and qb couple to each other more than i and ib
+# do, so the q receiver's edges came about 0.3 ps late and ph0 and ph2 0.05 % wide; the extra met2
+# loads i and ib to match
+FOLD_EXTRA = {"i": 37.0, "ib": 53.0}
 
 
 def via_stack(cell, x, y, count=3):

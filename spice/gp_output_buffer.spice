@@ -2,15 +2,17 @@
 .subckt gp_output_buffer readout out ibias vdd vss
 
 * follower, body tied to its source in its own n-well
-* 560 um at 1.7 mA gives about 17 mS at ff_hot and 20 mS at tt, for the output side's noise.
-* Its gate-drain overlap (about 50 fF) is not bootstrapped, so it is no wider: the readout node stays within 0.25 pF.
-* 1.7 mA rather than 2.2 mA, because the phase generators need 9.3 mW of the 12.7 mW power budget
+* 560 um for the output side's noise. Its gate-drain overlap (about 50 fF) is not bootstrapped,
+* so it is no wider: the readout node stays within 0.25 pF.
+* 1.31 mA, the least that the compression margin allows, because the phase generators take
+* about 10.8 mW of the converter's 13.5 mW at tt for the width rows
 xfol vss readout out out sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=112 ad=81.2 as=82.65 pd=32.48 ps=43.06
 
-* current source mirrored from the 100 uA reference in 6 um fingers
-* 37 fingers against 2 give about 1.7 mA at tt, because the diode sits at 0.45 V more drain-source voltage than the source
+* current source mirrored from the 100 uA reference
+* 28 fingers of 6.11 um against 2 of 6 um give about 1.31 mA at tt, more than the width ratio
+* because the diode sits at 0.45 V more drain-source voltage than the source
 * l = 0.35 for output resistance, at the overdrive of the 1.2 mA source before it, which the headroom at ss_cold allows
-xcs out bias vdd vdd sky130_fd_pr__pfet_01v8 w=222 l=0.35 nf=37 ad=32.19 as=32.19 pd=19.27 ps=19.27
+xcs out bias vdd vdd sky130_fd_pr__pfet_01v8 w=171.08 l=0.35 nf=28 ad=24.807 as=26.579 pd=93.66 ps=100.35
 xref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * mirror gate filter

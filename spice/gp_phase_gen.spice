@@ -2,49 +2,52 @@
 
 .subckt gp_clock_receiver inp inn outp outn vdd vss
 * main inverters; outp follows inp
-* n at three quarters of the first drawn size, which the random width budget still allows at
-* ss_cold; the wide p sets the receiver's rise-to-fall ratio against the lighter slices it drives
-xn1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16
-xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8 w=33.88 l=0.15 nf=5 ad=5.8951 as=5.8951 pd=42.396 ps=42.396
-xn2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16
-xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8 w=33.88 l=0.15 nf=5 ad=5.8951 as=5.8951 pd=42.396 ps=42.396
+* near the first drawn size rather than wider: a receiver much wider than its load has a
+* rise-minus-fall that moves about 8 ps from -20 to 85 C at ss and ff alike, which the slice,
+* whose terms scale with process, cannot cancel at both
+xn1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=14.84 l=0.15 nf=4 ad=2.1518 as=3.2277 pd=8.58 ps=12.87
+* p at 2.3 times n, so the outputs rise 3 to 15 ps later than they fall; the slice cancels it
+xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8 w=33.93 l=0.15 nf=9 ad=5.4665 as=5.4665 pd=21.75 ps=21.75
+xn2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=14.84 l=0.15 nf=4 ad=2.1518 as=3.2277 pd=8.58 ps=12.87
+xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8 w=33.93 l=0.15 nf=9 ad=5.4665 as=5.4665 pd=21.75 ps=21.75
 
-* cross-coupled pair, a fifth of the main inverters, ties the outputs to the inputs' crossing
-xn3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xp3 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn4 outp outn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* cross-coupled pair
+* a third of the main n and a quarter of the main p; a stronger pair adds to the temperature term
+xn3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=0.15 nf=2 ad=0.6844 as=1.3688 pd=2.94 ps=5.88
+xp3 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=7.94 l=0.15 nf=2 ad=1.1513 as=2.3026 pd=4.55 ps=9.1
+xn4 outp outn vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=0.15 nf=2 ad=0.6844 as=1.3688 pd=2.94 ps=5.88
+xp4 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=7.94 l=0.15 nf=2 ad=1.1513 as=2.3026 pd=4.55 ps=9.1
 
 .ends gp_clock_receiver
 
-* A phase is T/4 wide plus the alternating sum of the rise-minus-fall delays of its five stages,
-* receiver to gate. The nand and second inverter are the slow stages and the receiver, the first
-* and the last inverter the fast ones; their delays and ratios are set together so that the sum
-* stays near zero at tt, ss_cold and ff_hot. The sizes were found by stepping each one at the three
-* corners on the drawn cells and solving for the widths, under the power, edge and mismatch budgets.
+* A phase is T/4 wide plus the receiver's, the nand's, the first, second and last inverters'
+* rise-minus-fall delays, with alternating signs. Each term moves by 6 to 12 ps over supply and
+* temperature; the sizes hold their sum within 1 ps at tt and at ss and ff with 1.7 and 1.9 V and
+* -20 and 85 C. They come from a solve over those nine points on the extracted core, with the
+* random width sigma weighed device by device from the contribution table.
 .subckt gp_phase_slice a b ph vdd vss
 * nand2; a starts the pulse and sits next to the output, b ends it
-* about three quarters of the first drawn size, for threshold matching at ss_cold; b wider than a, so
-* the stack falls like one device at every corner
-xna nx a mid vss sky130_fd_pr__nfet_01v8 w=6.85 l=0.15 nf=2 ad=0.9932 as=1.9865 pd=7.43 ps=14.86
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=7.84 l=0.15 nf=2 ad=1.1368 as=2.2736 pd=8.42 ps=16.84
+* a sixth of the width variance at ss_cold sits in na
+xna nx a mid vss sky130_fd_pr__nfet_01v8 w=8.19 l=0.15 nf=2 ad=1.1875 as=2.3751 pd=4.675 ps=9.35
+* b wider than a, so the stack falls like one device at every corner
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=12.795 l=0.15 nf=3 ad=2.4737 as=2.4737 pd=9.69 ps=9.69
 * b is already low whenever a falls; above minimum, it widens the pulse at ss, 85 C
-xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
-* b-rise against a-fall, which centres the error over the corners
-xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=13.14 l=0.15 nf=2 ad=1.9053 as=3.8106 pd=13.72 ps=27.44
+xpa nx a vdd vdd sky130_fd_pr__pfet_01v8 w=4.35 l=0.15 nf=3 ad=0.841 as=0.841 pd=4.06 ps=4.06
+* b-rise against a-fall, with the largest share of the width variance (a fifth at ss_cold)
+xpb nx b vdd vdd sky130_fd_pr__pfet_01v8 w=17.76 l=0.15 nf=3 ad=3.4336 as=3.4336 pd=13 ps=13
 
-* inverters sized back from the switch gate
-* first inverter as wide as the second, which it drives, with a narrow p for the slice's balance
-xn1 n1 nx vss vss sky130_fd_pr__nfet_01v8 w=7.98 l=0.15 nf=2 ad=1.1571 as=2.3142 pd=8.56 ps=17.12
-xp1 n1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=4 ad=1.6704 as=2.5056 pd=12.68 ps=19.02
-* second inverter into the last stage at a fanout near three, so it is a slow stage of the sum
-xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=5.57 l=0.15 nf=2 ad=0.8076 as=1.6153 pd=6.15 ps=12.3
-xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=13.58 l=0.15 nf=4 ad=1.9691 as=2.9537 pd=14.74 ps=22.11
-* switch gate (14 to 26 fF over its swing) and about 16 fF of drawn wiring, in 33 ps from 10 to
-* 90 % at ss_cold. The wide p shortens the rise and holds the gate at vdd against the second
-* inverter's edge, which couples through its gate-drain overlap at the end of each pulse
-xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=14.71 l=0.15 nf=4 ad=2.133 as=3.1994 pd=15.87 ps=23.805
-xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=40.75 l=0.15 nf=7 ad=6.7529 as=6.7529 pd=48.8914 ps=48.8914
+* inverters
+* wide p, so the first inverter is slow to rise and offsets the nand's term
+xn1 n1 nx vss vss sky130_fd_pr__nfet_01v8 w=7.17 l=0.15 nf=2 ad=1.0396 as=2.0793 pd=4.165 ps=8.33
+xp1 n1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=21.87 l=0.15 nf=6 ad=3.1711 as=4.2282 pd=12.675 ps=16.9
+* n widened from 5.6 um, which took n2 off the slowest edge of the slice
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=3 ad=1.624 as=1.624 pd=6.76 ps=6.76
+xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 nf=5 ad=2.6622 as=2.6622 pd=10.92 ps=10.92
+* switch gate and its wiring (about 40 fF) in 47 ps rising and 22 ps falling, 10 to 90 %, at
+* ss_cold. A wider last stage holds 3 % of the width variance and would take power from the
+* middle stages, which hold four fifths of it
+xn3 ph n2 vss vss sky130_fd_pr__nfet_01v8 w=20.1 l=0.15 nf=5 ad=3.4974 as=3.4974 pd=13.8 ps=13.8
+xp3 ph n2 vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=0.15 nf=5 ad=3.4104 as=3.4104 pd=13.5 ps=13.5
 
 .ends gp_phase_slice
 

@@ -167,4 +167,4 @@ The tests and the whole sign-off, as CI runs them:
 
 `make check` runs the pytest tests, draws the layout and extracts it (`make layout`), then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `JOBS=2 make check` limits the sign-off to two cores. `make layout` needs the klayout Python module and calls `signoff extract`, and `make picture` redraws doc/gp_input_core.png from the GDS.
 
-The sweeps run outside CI and need the extracted cells of `make layout`. `make sweep-compression` runs the compression testbench at ss_cold and ff_hot with two jobs and writes doc/tables/compression.csv, and `make sweep-spectrum` runs the converter testbench at tt and writes doc/tables/spectrum_tt.csv. `make sweep-fin` runs the model bench at the three corners and sweeps/skew.sp at three input frequencies at tt, and writes doc/tables/fin.csv. `make sweep-width` runs the model bench and sweeps/skew.sp with 2-cycle and 4-cycle width errors of 0.5, 1 and 2% of the period, and writes doc/tables/width.csv and doc/tables/dissymmetry_tones.csv. `make sweep-iip3` runs the two-tone testbench sweeps/twotone.sp at -20 and -14 dBm per tone at tt, ss_cold and ff_hot, and writes the third-order intercept to doc/tables/iip3.csv. `make sweep-pins` runs sweeps/pins.sp at the same corners and writes the ibias pin's voltage and the clock pins' input capacitance to doc/tables/pins.csv. Both use two jobs. sweeps/gaspath.toml holds the skewed-clock, two-tone and pins testbenches, outside signoff/ so that CI does not run them. A table is written even when a corner or level misses, and the target then fails. `make plots` needs matplotlib and redraws doc/plots/ from the committed tables. The datasheet is doc/datasheet.rst.
+The sweeps run outside CI and need the extracted cells of `make layout`. `make sweep-compression` runs the compression testbench at ss_cold and ff_hot with two jobs and writes doc/tables/compression.csv, and `make sweep-spectrum` runs the converter testbench at tt and writes doc/tables/spectrum_tt.csv. `make sweep-fin` runs the model bench at the three corners and sweeps/skew.sp at three input frequencies at tt, and writes doc/tables/fin.csv. `make sweep-width` runs the model bench and sweeps/skew.sp with 2-cycle and 4-cycle width errors of 0.5, 1 and 2% of the period, and writes doc/tables/width.csv and doc/tables/dissymmetry_tones.csv. `make sweep-iip3` runs the two-tone testbench sweeps/twotone.sp at -20 and -14 dBm per tone at tt, ss_cold and ff_hot, and writes the third-order intercept to doc/tables/iip3.csv. `make sweep-pins` runs sweeps/pins.sp at the same corners and writes the ibias pin's voltage and the clock pins' input capacitance to doc/tables/pins.csv. Both use two jobs. `make contributions` writes doc/tables/contributions.csv, the random width budget of input phase 0 by device. Its command bench in crossings/gaspath.toml runs the drawn input core alone, once with a 5 mV and once with a -5 mV source in series with the gate of each device of both receivers and slice 0, at ss_cold, ss_hot (ss, 1.7 V, 85 C) and tt, and weighs each sensitivity with the device's threshold sigma from the kit's mismatch formula. Beside the budget it gives 16 mismatch samples of the phases testbench at the two slow corners, with three jobs. sweeps/gaspath.toml holds the skewed-clock, two-tone and pins testbenches, outside signoff/ so that CI does not run them. A table is written even when a corner or level misses, and the target then fails. `make plots` needs matplotlib and redraws doc/plots/ from the committed tables. The datasheet is doc/datasheet.rst.
