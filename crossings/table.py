@@ -27,8 +27,17 @@ def load():
         return tomllib.load(handle)
 
 
-def corners():
-    return load()["corner"]
+def corners(command):
+    """The configuration's corners that the command ran, in the configuration's order."""
+    match = re.search(r"--corner\s+(\S+)", command)
+    if not match:
+        raise TableError("the command names no --corner list")
+    named = match.group(1).split(",")
+    known = {corner["name"]: corner for corner in load()["corner"]}
+    unknown = [name for name in named if name not in known]
+    if unknown:
+        raise TableError(f"the command names corners that crossings/gaspath.toml lacks: {', '.join(unknown)}")
+    return [corner for name, corner in known.items() if name in named]
 
 
 def sources():
@@ -140,7 +149,7 @@ def list_table(header, rows):
 
 def render(folder, command):
     values, source = read_values(folder)
-    rows = [row_for(folder, values, corner) for corner in corners()]
+    rows = [row_for(folder, values, corner) for corner in corners(command)]
     when = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc).date().isoformat()
     missed = [row[0] for row in rows if row[-1] != "met"]
 
@@ -160,9 +169,10 @@ def render(folder, command):
         "",
         "The specification allows every combination of process, supply (1.7 V to 1.9 V) and temperature "
         "(-20 C to 85 C), and the resistor and capacitor corners move independently of the transistors. "
-        "The sign-off corners cover only tt, ss_cold and ff_hot, so the phases and noise testbenches are also "
-        "run at every combination of supply and temperature at ss and ff and at two crossings of the passives against the transistors, outside CI. Both testbenches run once without mismatch and with "
-        "32 mismatch samples at each crossing, and the noise figure in the table is from the run without mismatch.",
+        "The sign-off corners are tt, ss_cold and ff_hot, and CI adds the phases testbench at the eight combinations "
+        "of supply and temperature at ss and ff without mismatch, and with 16 mismatch samples at two of them. Outside CI, the "
+        "phases and noise testbenches run at the crossings below, once without mismatch and with 32 mismatch samples each, "
+        "and the noise figure in the table is from the run without mismatch.",
         "",
         f"A crossing is met when the systematic half-height error of every phase is within {SYSTEMATIC_BUDGET}% "
         f"of the period, every mismatch sample is within {MISMATCH_LIMIT}%, and the noise figure is at most "

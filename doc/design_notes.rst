@@ -337,3 +337,44 @@ Crossings of the resized slice
 ------------------------------
 
 ``make crossings`` on the sources of commit f93bd27 missed two of the five crossings: at ss, 1.7 V, 85 C the input phases came out up to 0.62% narrow (0.93% over 32 mismatch samples), and at ff, 1.9 V, -20 C up to 0.82% narrow (0.97%). The slice had been solved at tt, ss_cold and ff_hot alone, which lie on the diagonal where process and temperature move the N to P strength the same way, and the crossings move them against each other. One attempt stepped nine sizes at the three corners and both crossings and solved for all five (NAND n devices 27% wider, second inverter's p 11% wider and n 14% narrower, first inverter 12 and 21% narrower, last stage's n 17% narrower). On the drawn cells it gave input-group means of +0.08, -0.11, +0.22, -0.10 and -0.22% at tt, ss_cold, ff_hot and the two crossings, and drew 7.12 mW in the input group, but the mismatch row at ss_cold reached 0.5014% on its sample 16, over the 0.5% limit, so it was not taken. Both crossings stand in signoff/pending.
+
+Slice over every crossing of supply and temperature
+---------------------------------------------------
+
+The phases bench on the extracted cells of commit 518e4e1, run at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C, gave 0.62% at ss, 1.7 V, 85 C and 0.94% and 0.82% at ff, -20 C, against 0.5%, and every one of 16 mismatch samples at ss, 1.7 V, 85 C was over 0.5%. The slice had been solved at tt, ss_cold and ff_hot alone.
+
+A pulse's width error is the receiver's rise-minus-fall subtracted from the alternating sum of the slice's four stages (NAND, first, second and last inverter), which the phases bench now prints for phase 0. Each term moves with temperature by about a quarter of its stage's delay, because cold favours the n devices. The slice's stages are load-limited, so their terms scale with process: the slice's sum moved by 8.4 ps from -20 to 85 C at ss and 4.8 ps at ff, 1.7 V. The first redesign had receivers twice the first drawn size, much wider than their load, and their term moved by 7.9 ps at ss and 8.3 ps at ff, independent of process, so a slice that cancelled it at ss left 3.5 ps (0.53%) at ff, -20 C. Runs on that extraction with devices scaled in the merged netlist (ngspice on the run folders of ``signoff sim``) sorted out the cause. Clock edges of 20 ps in place of 50 ps moved the receiver's term at ff, 1.7 V, -20 C only from 7.6 to 6.7 ps, so the input slope is not the cause. A cross-coupled pair three times stronger raised the term (11.4 ps at ss_cold against 9.6 ps), and one five times weaker widened the spread over the crossings from 0.67 to 0.83%. Receivers at half the size made the term scale with process (12.7 and 1.8 ps at ss, 7.1 and -0.1 ps at ff, -20 and 85 C), like the slice's.
+
+With receivers back near the first drawn size, every size was solved over tt and the eight crossings together: a step of each of the 14 device groups gave the change of the eight phases' widths at the nine points, and a minimax fit within a power cap, with the random sigma estimated device by device from the contribution table (its sensitivity times the kit's threshold sigma, scaled with the area), gave the next sizes. The steps are far from linear, so each fit was drawn, extracted and run again. The drawn slice then left phases 0 and 2 about 0.05% wider than 1 and 3 at every point, because the q receiver's outputs couple to each other more than the i receiver's and came about 0.3 ps late. 37 um of extra met2 in the i fold and 53 um in the ib fold (16 um before) load the i pair to match.
+
+Three sizings were recorded on the drawing (phases bench with ``--samples 0`` at tt and the eight crossings, and 16 mismatch samples at ss, -20 and 85 C, 1.7 V). Power is the converter bench's at tt with the follower at 1.7 mA, except for the first row, where it is the whole phases bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Nominal, worst phase over the nine points
+     - ss_cold, 16 samples
+     - ss, 1.7 V, 85 C, 16 samples
+     - Power at tt
+   * - Receivers at 22.4/59.6 um, slice solved over the three corners
+     - -0.59 to +0.09%
+     - 0.44% (32 samples)
+     - 0.50% (32 samples)
+     - 14.86 mW (phases bench)
+   * - Receivers at 13.4/31.6 um, solved over the nine points, i pair loaded
+     - -0.14 to +0.10%
+     - 0.53% (sample 9)
+     - 0.49%
+     - 13.91 mW
+   * - 0.24 mW moved to the NAND, the first and second inverters' n devices and the receivers, by the contribution table, and the last stage's p 2.5% wider (kept)
+     - -0.10 to +0.13%
+     - 0.30%
+     - 0.28%
+     - 14.19 mW (13.47 mW with the follower at 1.36 mA)
+
+The kept slice's stage terms are not within a few ps. Over the nine points the receiver's rise-minus-fall runs from 2.9 to 14.6 ps, the NAND's from 1.9 to 14.8 ps, the first inverter's from -5.1 to +2.9 ps, the second's from 4.2 to 14.9 ps and the last stage's from 8.1 to 12.6 ps. Their sum holds within 1 ps because the receiver's and the slice's terms now scale alike with process, not because each is small. Small terms at every point would need stages whose rise-minus-fall does not move with temperature, such as a receiver of two inverters in which each clock edge passes one rising and one falling stage; that receiver was not tried. The random sigma at ss_cold is above the 0.11% planned (next note).
+
+The gate edge was left to the rows. The kept last stage (20.1/19.6 um) drives the switch gate and wiring in 47 ps rising and 22 ps falling (10 to 90%) at ss_cold, against 37 ps before, and in 38 and 19 ps at tt. A wider last stage holds 3% of the width variance, and its power went to the middle stages, which hold most of it. The switch gates reach 2.02 V at ff_hot (1.996 V before), so gate_peak stays out of reach.
+
+The converter bench at tt, with vdd split by hand into three zero-volt sources for the input core, the output generator and the output buffer (a copy of the run folder of ``signoff sim signoff/gaspath.toml converter --corner tt``), gives 8.45 mW for the input core, 2.40 mW for the output generator and 2.62 mW for the follower, its mirror and the reference, 13.47 mW in all. The follower takes about 1.36 mA at tt, from 28 mirror fingers of 6.11 um (37 of 6 um before). Its 1 dB point at ss_cold is -4.0 dBm (compression bench), and the noise figure at ff_hot is 10.32 dB (noise bench, 9.93 dB with the 1.7 mA follower).

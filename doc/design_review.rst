@@ -192,3 +192,68 @@ The landed design with its input core drawn was read again (netlists, layout scr
      - Costs margin
      - The noise bench refers its output side through the model, and the whole CI is timed with two jobs. It is not met: the whole CI takes 42 min 28 s with two jobs and 75 to 80 CPU minutes, because a converter run takes 1.7 times as long on the hardened core and the project's rows add 35 phases-length runs. It stands in signoff/pending.
      - The CPU table in README.md
+
+Review of the margins stage
+---------------------------
+
+The converter with its margins in place was read again: the whole CI in a fresh clone, the phases bench at every combination of 1.7 and 1.9 V with -20 and 85 C at ss and ff, a stage-by-stage decomposition of phase 0, each slice device's contribution to the width sigma, 64 mismatch samples at ss_cold, the power by block, and the route and decoupling resistances by a mesh solver on the GDS. F13 to F20 come from that reading, and R21 and R23 from a second reader of the plan that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F13
+     - The slice solved at tt, ss_cold and ff_hot gave 0.62% at ss, 1.7 V, 85 C and 0.94% at ff, 1.7 V, -20 C, with every one of 16 mismatch samples over 0.5% at the first.
+     - Blocks halfheight inside the specification's range
+     - Receivers near the first drawn size, whose rise-minus-fall scales with process like the slice's, and every size solved over tt and the eight crossings on the drawing, with the i clock pair loaded to match the q pair. The worst phase lies within -0.10 to +0.13% at the nine points. Each stage's own term still moves by up to 12 ps, so the rule that each stays within a few ps is not met (design notes, slice over every crossing).
+     - The project rows halfheight_crossings (eight crossings) and halfheight_mismatch_ss_hot and halfheight_mismatch_ff_cold (16 samples each); ``make crossings`` and doc/crossings.rst
+   * - F14
+     - The width sigma at ss_cold was 0.145 to 0.185% against 0.11%, with the second inverter, the NAND and the first inverter holding nine tenths of the variance.
+     - Hides a miss at ss_cold
+     - Device area placed by the contribution table. The sigma came down to the figure in doc/tables/contributions.csv, still above 0.11% at ss_cold after three recorded sizings; it stands in signoff/pending with its best figure.
+     - ``make contributions`` and doc/tables/contributions.csv; the mismatch rows at ss_cold and at the two worst crossings
+   * - F15
+     - The 6.5 mW generator budget and the 35 ps gate edge made the middle stages slow and mismatch-sensitive.
+     - Costs the main figure's margin
+     - Neither budget stands. The width rows came first, the converter draws 13.47 mW at tt with the follower at 1.36 mA, and the gate edge is 47 ps rising at ss_cold, with the trade in the design notes.
+     - The converter's power_mw at tt; compression at ss_cold
+   * - F16
+     - The route resistances stop at met2; to the diffusion contacts the rf side reaches about 1 ohm.
+     - Hides a miss on the 0.5 ohm budget
+     - None yet. It is layout work of the next stage, which draws the whole converter.
+     - Not covered yet
+   * - F17
+     - The decoupling block joins the generator through about 1.6 ohm of metal.
+     - Costs margin on the supply rows
+     - None yet; next stage's layout work.
+     - halfheight_supply and spurs_supply hold with it as drawn
+   * - F18
+     - One gate wire runs under the rf feed, which enters the bar at one end, and the q clock was heavier than the others.
+     - Costs margin on spurs
+     - The i pair's folds now load i and ib to match q. The feed and the gate wire are the next stage's layout work.
+     - halfheight_crossings (phase-to-phase spread within 0.04% at every crossing)
+   * - F19
+     - The ptap ring is contacted on one side only.
+     - Costs margin on substrate coupling
+     - None yet; next stage's layout work.
+     - Not covered yet
+   * - F20
+     - The CI time row was measured with two CI runs sharing the machine.
+     - A measurement fault
+     - The README's CPU table comes from one fresh-clone CI run alone on the 8-core machine, against the aim of 30 minutes of wall time.
+     - The CPU table in README.md
+   * - R21
+     - The width, mismatch and power targets contradicted each other.
+     - Blocks the stage's done condition
+     - One budget per sampled point, the converter within 13.5 mW at tt and the follower at no less than 1.3 mA. The systematic error is within 0.15% at every crossing; the sigma target of 0.11% is missed at ss_cold.
+     - doc/tables/contributions.csv; the crossing mismatch rows; power_mw at tt; compression at ss_cold
+   * - R23
+     - The phases post averaged each phase over its pulses, so a width that moves from pulse to pulse passed.
+     - Hides a miss
+     - The post judges every pulse and prints each phase's worst, and the project row spurs_supply holds the converter's spurs behind 1 nH and 0.5 ohm leads on a 40 ns record.
+     - The known answer of pulses alternating 25.6 and 24.4% (0.6%) in tests/test_phases.py; spurs_supply at every corner

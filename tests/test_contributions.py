@@ -35,7 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 NETLIST = (CASES / "contributions_core.spice").read_text()
 SCHEMATIC = [(CASES / "contributions_schematic.spice").read_text()]
-KIT = CASES / "contributions_kit"
+KIT = Path(__file__).parent / "fixtures" / "contributions_kit"
 
 NFET, PFET = contributions.MODELS
 PS = 1e-12

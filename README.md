@@ -2,7 +2,7 @@
 
 gaspath is a 4-path frequency-translating down-converter for the SkyWater SKY130 process, built as an analog IP block for a software-defined radio receiver. Four nfet_01v8_lvt switches, driven by 25% phases at f1 = 1.5 GHz, sample a 1.45 GHz band from a 50 ohm source onto four 3.5 pF path capacitors. Four more switches, driven by 25% phases at f2 = 0.4 GHz, read the capacitors out in the opposite rotation into a PMOS source follower that drives 2 pF. The band leaves at f1 + f2 - fin = 450 MHz with its bandwidth unchanged and its spectrum inverted.
 
-The main figure is the untrimmed level of the image and harmonic spurs. These come from differences between the four phases' half-height durations, so both phase generators build every phase from the same NAND2 slice, with the clock whose rising edge starts the pulse on input a and the one whose falling edge ends it on input b. A pulse's half-height duration is a quarter period plus the alternating sum of the rise-minus-fall delays of the five stages from the clock receiver to the switch gate. Every stage has about the same rise-to-fall ratio, and the slow stages (the NAND and the second inverter) add up to the same delay as the fast ones (the receiver, the first and the last inverter), so the alternating sum stays near zero as the N to P strength moves with the corner. Differential receivers with cross-coupled inverters make both outputs of a clock pair switch near its crossing.
+The main figure is the untrimmed level of the image and harmonic spurs. These come from differences between the four phases' half-height durations, so both phase generators build every phase from the same NAND2 slice, with the clock whose rising edge starts the pulse on input a and the one whose falling edge ends it on input b. A pulse's half-height duration is a quarter period plus the alternating sum of the rise-minus-fall delays of the five stages from the clock receiver to the switch gate. Each term moves with the N to P strength, which temperature sets, in proportion to its stage's delay. The receivers are sized near their load, so that their term scales with process as the slice's stages do, and the sizes were solved so that the sum stays within 1 ps at tt and at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C. Differential receivers with cross-coupled inverters make both outputs of a clock pair switch near its crossing.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 | gp_decap | spice/gp_decap.spice | 59 pF of supply decoupling, 14 rows of nfet_01v8 with the gate on vdd and the rest on vss |
 | gp_input_core | spice/gp_input_core.spice | gp_phase_gen, gp_input_switches and gp_decap, phase nets ph0..ph3, drawn by layout/gp_input_core.py |
 | gp_output_switches | spice/gp_output_switches.spice | four 36 um nfet_01v8_lvt switches (about 23 ohm) and one res_high_po from readout to vcm |
-| gp_output_buffer | spice/gp_output_buffer.spice | 560 um pfet_01v8 follower at 1.7 mA, 37:2 mirror with a filtered gate |
+| gp_output_buffer | spice/gp_output_buffer.spice | 560 um pfet_01v8 follower at 1.36 mA, 28:2 mirror with a filtered gate |
 | gaspath | spice/gaspath.spice | the top, included by the testbenches |
 
 | Port | Direction | Description |
@@ -40,7 +40,7 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 | out | output | follower output into 2 pF |
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
 
-The follower runs at 1.7 mA, above the 1 mA that the specification describes, because the binding compression row and the noise figure stand over the description's bias. At -6 dBm the converter's +1 dB of gain puts 0.18 V at 450 MHz on the 2 pF load, which needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews there (its 1 dB point was -6.09 dBm at ss_cold). 1.7 mA leaves 0.68 mA above that peak, which moves the 1 dB point to about -2 dBm at ss_cold, and the follower's gm of 17 to 20 mS keeps its noise within the 12 dB row with margin. It is not higher because the converter's power is held within 12.7 mW: 1.7 mA x 1.8 V = 3.1 mW, with 0.18 mW in the 100 uA reference. The trials are in doc/design_notes.rst.
+The follower runs at 1.36 mA at tt, above the 1 mA that the specification describes, because the binding compression row stands over the description's bias. At -6 dBm the converter's +1 dB of gain puts 0.18 V at 450 MHz on the 2 pF load, which needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews there (its 1 dB point was -6.09 dBm at ss_cold). 1.36 mA leaves 0.34 mA above that peak, which puts the 1 dB point at -4.0 dBm at ss_cold. It is not higher because the converter's power is held within 13.5 mW at tt and the phase generators take what the width rows need: 1.36 mA x 1.8 V = 2.44 mW, with 0.18 mW in the 100 uA reference. The trials are in doc/design_notes.rst.
 
 ## Layout
 
