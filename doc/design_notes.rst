@@ -377,4 +377,4 @@ The kept slice's stage terms are not within a few ps. Over the nine points the r
 
 The gate edge was left to the rows. The kept last stage (20.1/19.6 um) drives the switch gate and wiring in 47 ps rising and 22 ps falling (10 to 90%) at ss_cold, against 37 ps before, and in 38 and 19 ps at tt. A wider last stage holds 3% of the width variance, and its power went to the middle stages, which hold most of it. The switch gates reach 2.02 V at ff_hot (1.996 V before), so gate_peak stays out of reach.
 
-The converter bench at tt, with vdd split by hand into three zero-volt sources for the input core, the output generator and the output buffer (a copy of the run folder of ``signoff sim signoff/gaspath.toml converter --corner tt``), gives 8.45 mW for the input core, 2.40 mW for the output generator and 2.62 mW for the follower, its mirror and the reference, 13.47 mW in all. The follower takes about 1.36 mA at tt, from 28 mirror fingers of 6.11 um (37 of 6 um before). Its 1 dB point at ss_cold is -4.0 dBm (compression bench), and the noise figure at ff_hot is 10.32 dB (noise bench, 9.93 dB with the 1.7 mA follower).
+The converter bench at tt, with vdd split by hand into three zero-volt sources for the input core, the output generator and the output buffer (a copy of the run folder of ``signoff sim signoff/gaspath.toml converter --corner tt``), gives 8.45 mW for the input core, 2.40 mW for the output generator and 2.62 mW for the follower, its mirror and the reference, 13.47 mW in all. The follower takes about 1.36 mA at tt, from 28 mirror fingers of 6.11 um (37 of 6 um before). At 1.36 mA the 560 um follower bootstraps less of its gate, and the model bench put the readout node at 260 fF at ff_hot, over its 0.25 pF budget, so the follower is 500 um, which gives 245 fF. Its 1 dB point at ss_cold is -4.0 dBm (compression bench), and the noise figure at ff_hot 10.43 dB (noise bench; 10.32 dB at 560 um and 9.93 dB with the 1.7 mA follower).

@@ -27,7 +27,7 @@ The main figure is the untrimmed level of the image and harmonic spurs. These co
 | gp_decap | spice/gp_decap.spice | 59 pF of supply decoupling, 14 rows of nfet_01v8 with the gate on vdd and the rest on vss |
 | gp_input_core | spice/gp_input_core.spice | gp_phase_gen, gp_input_switches and gp_decap, phase nets ph0..ph3, drawn by layout/gp_input_core.py |
 | gp_output_switches | spice/gp_output_switches.spice | four 36 um nfet_01v8_lvt switches (about 23 ohm) and one res_high_po from readout to vcm |
-| gp_output_buffer | spice/gp_output_buffer.spice | 560 um pfet_01v8 follower at 1.36 mA, 28:2 mirror with a filtered gate |
+| gp_output_buffer | spice/gp_output_buffer.spice | 500 um pfet_01v8 follower at 1.36 mA, 28:2 mirror with a filtered gate |
 | gaspath | spice/gaspath.spice | the top, included by the testbenches |
 
 | Port | Direction | Description |
