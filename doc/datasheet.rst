@@ -3,7 +3,7 @@ gaspath datasheet
 
 gaspath is a 4-path frequency-translating down-converter for the SkyWater SKY130 process, an analog IP block for a software-defined radio receiver. A 1.45 GHz band from a 50 ohm source is sampled by four nfet_01v8_lvt switches, driven by 25% phases at f1 = 1.5 GHz, onto four 3.5 pF MIM path capacitors. Four more switches, driven by 25% phases at f2 = 0.4 GHz, read the capacitors in the opposite rotation into a pfet_01v8 source follower that drives 2 pF. The band leaves at f1 + f2 - fin = 450 MHz with its bandwidth unchanged and its spectrum inverted.
 
-The untrimmed image and harmonic spurs are set by how well the four phases' half-height durations match. Both phase generators build every phase from one NAND2 slice with a tapered buffer, and the five stages from the clock receiver to the switch gate share one rise-to-fall ratio, so the pulse width stays at a quarter period as the N to P strength moves with process, supply and temperature. The input switches, their capacitors and their phase generator form one drawn cell, gp_input_core, with common-centroid capacitors and matched clock routing.
+The untrimmed image and harmonic spurs are set by how well the four phases' half-height durations match. Both phase generators build every phase from one NAND2 slice with a tapered buffer. The rise-minus-fall delays of the five stages from the clock receiver to the switch gate add with alternating signs, and the sizes hold their sum within 1 ps at tt and at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C, so the pulse width stays within 0.14% of a quarter period. The input switches, their capacitors and their phase generator form one drawn cell, gp_input_core, with common-centroid capacitors and matched clock routing.
 
 The block has no logic. The clocks come from outside, and nothing acts on a state during operation, so no logic testbench, timing library or OpenROAD flow applies.
 
@@ -129,7 +129,7 @@ The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are over the three corners, or over the mismatch samples where the condition names them, and typical is tt. The source is the simulated netlist: gp_input_core and both phase generators extracted from their layout (parallel fingers merged), with gp_output_switches and gp_output_buffer from their schematics with estimated wire loads. Run B is ``bash .ci/run`` in a fresh clone of commit f93bd27 with an empty HOME and ``JOBS=6`` on 2026-12-23, which ended in SIGNOFF PASS for gp_input_core and gp_phase_gen and in SIGNOFF OPEN for gaspath, on the gate_peak row of signoff/pending. Other runs are named where they are used.
+Minimum and maximum are over the three corners, or over the mismatch samples or crossings where the condition names them, and typical is tt. The source is the simulated netlist: gp_input_core and both phase generators extracted from their layout (parallel fingers merged), with gp_output_switches and gp_output_buffer from their schematics with estimated wire loads. Run C is ``bash .ci/run`` in a fresh clone of commit 62f7ad2 with an empty HOME on 2026-12-24, alone on an eight-core machine, which ended in SIGNOFF PASS for gp_input_core and gp_phase_gen and in SIGNOFF OPEN for gaspath, on the gate_peak row of signoff/pending. The gate edges are from the phases testbench's runs in the same CI run. Other runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -144,137 +144,179 @@ Minimum and maximum are over the three corners, or over the mismatch samples whe
      - Source, run
    * - Conversion gain (output tone over half the source emf)
      - -26 dBm at 1.45 GHz, 450 MHz into 2 pF
-     - 0.88
-     - 1.29
-     - 1.40
+     - 0.67
+     - 1.10
+     - 1.20
      - dB
-     - extracted core, run B
+     - extracted core, run C
    * - Strongest output tone, 25 MHz to 2 GHz
      - as above
      - 450
      - 450
      - 450
      - MHz
-     - extracted core, run B
+     - extracted core, run C
    * - Image and harmonic spurs (50, 350, 1250, 1550, 1650, 1950 MHz), worst
      - as above, no trim
+     - -60.3
      - -58.1
-     - -56.7
-     - -54.8
+     - -56.6
      - dBc
-     - extracted core, run B
+     - extracted core, run C
    * - Spurs under mismatch, worst
      - 16 samples at tt
-     - -61.4
+     - -61.9
      -
-     - -47.2
+     - -49.2
      - dBc
-     - extracted core, run B
+     - extracted core, run C
+   * - Spurs behind a packaged supply, worst
+     - 1 nH and 0.5 ohm in each rail
+     - -52.4
+     - -52.4
+     - -49.9
+     - dBc
+     - extracted core, run C
    * - Half-height duration error, worst of eight phases
      - against 25% of the period
-     - 0.104
-     - 0.178
-     - 0.178
+     - 0.064
+     - 0.083
+     - 0.122
      - % of period
-     - extracted core, run B
+     - extracted core, run C
+   * - Half-height duration error at the supply and temperature crossings
+     - ss and ff at 1.7 and 1.9 V and -20 and 85 C
+     - 0.061
+     -
+     - 0.134
+     - % of period
+     - extracted core, run C
    * - Half-height duration error under mismatch
      - 32 samples at tt
-     - 0.147
+     - 0.067
      -
-     - 0.389
+     - 0.218
      - % of period
-     - extracted core, run B
+     - extracted core, run C
    * - Half-height duration error under mismatch
      - 16 samples at each of ss_cold and ff_hot
-     - 0.091
+     - 0.070
      -
-     - 0.458
+     - 0.305
      - % of period
-     - extracted core, run B
+     - extracted core, run C
+   * - Half-height duration error under mismatch
+     - 16 samples at ss, 1.7 V, 85 C
+     - 0.116
+     -
+     - 0.279
+     - % of period
+     - extracted core, run C
+   * - Half-height duration error under mismatch
+     - 16 samples at ff, 1.7 V, -20 C
+     - 0.096
+     -
+     - 0.346
+     - % of period
+     - extracted core, run C
    * - Half-height duration error behind a packaged supply
      - 1 nH and 0.5 ohm in each rail
-     - 0.128
-     - 0.191
-     - 0.193
+     - 0.123
+     - 0.159
+     - 0.198
      - % of period
-     - extracted core, run B
+     - extracted core, run C
+   * - Random sigma of an input phase's half-height duration
+     - ss_cold, contribution table
+     -
+     -
+     - 0.122
+     - % of period
+     - extracted core, make contributions at commit e887901
    * - Switch gate peak
      - eight phases
-     - 1.830
-     - 1.908
-     - 1.996
+     - 1.847
+     - 1.934
+     - 2.019
      - V
-     - extracted core, run B
+     - extracted core, run C
+   * - Switch gate edge, 10 to 90 %, rising and falling
+     - input phase 0
+     - 34 and 19
+     - 38 and 19
+     - 47 and 22
+     - ps
+     - extracted core, run C
    * - Input 1 dB compression, available power
      - ss_cold and ff_hot
-     - -2.24
+     - -4.00
      -
-     - -0.93
+     - -2.64
      - dBm
-     - extracted core, run B
+     - extracted core, run C
    * - Noise figure, 290 K source (estimate)
      - 450 MHz
-     - 7.70
-     - 8.63
-     - 9.93
+     - 8.09
+     - 9.08
+     - 10.43
      - dB
-     - extracted core and model, run B
+     - extracted core and model, run C
    * - Supply power, both clock groups running
      - tt
      -
-     - 12.69
+     - 13.47
      -
      - mW
-     - extracted core, run B
+     - extracted core, run C
    * - Model gain against the transistors, magnitude of the difference
      - -26 dBm
-     - 0.006
-     - 0.006
-     - 0.087
+     - 0.035
+     - 0.038
+     - 0.068
      - dB
-     - model and extracted core, run B
+     - model and extracted core, run C
    * - Input switch on-resistance
      - vgs = vdd - vcm
      - 46.2
      - 46.2
      - 47.0
      - ohm
-     - extracted core, model bench, run B
+     - extracted core, model bench, run C
    * - Output switch on-resistance
      - vgs = vdd - vcm
      - 23.1
      - 23.1
      - 23.5
      - ohm
-     - schematic, model bench, run B
+     - schematic, model bench, run C
    * - Path capacitance, with wiring and switches
      -
      - 3.40
      - 3.82
      - 4.26
      - pF
-     - extracted core, model bench, run B
+     - extracted core, model bench, run C
    * - Readout node capacitance at 450 MHz
      -
-     - 208
-     - 219
-     - 243
+     - 210
+     - 221
+     - 245
      - fF
-     - schematic, model bench, run B
+     - schematic, model bench, run C
    * - Follower gain into 2 pF at 450 MHz
      -
-     - -2.02
-     - -1.51
-     - -1.19
+     - -2.25
+     - -1.70
+     - -1.35
      - dB
-     - schematic, model bench, run B
+     - schematic, model bench, run C
 
-Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The post builds its tones from the f1, f2 and fin that the deck's run used, and stops when the strongest tone in the band is not the planned wanted tone. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.9 and -30.7 dBc, and the 1900 MHz and 300 MHz clock products at -27.3 and -27.8 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` at commit 97db42a).
+Each spur is referred to the 450 MHz tone from a coherent FFT of 80 ns recorded after 40 ns of settling. The post builds its tones from the f1, f2 and fin that the deck's run used, and stops when the strongest tone in the band is not the planned wanted tone. The tones that no row limits are larger: at tt the 1150 MHz and 1450 MHz products of the ideal converter are at -12.4 and -29.5 dBc, and the 1600, 300 and 1900 MHz clock products at -23.9, -25.1 and -26.4 dBc (doc/tables/spectrum_tt.csv, ``make sweep-spectrum`` on the sources of commit 62f7ad2).
 
 Follower headroom
 -----------------
 
-The compression testbench prints, at each input level, the follower's least drain current and the current source's least drain-source voltage over the record. The 1 mA-class follower of the first design slewed near its 1 dB point, and at 1.7 mA the follower still comes close to cutting off for a moment in each period above about -6 dBm at ss_cold, while the gain has not yet fallen by 1 dB.
+The compression testbench prints, at each input level, the follower's least drain current and the current source's least drain-source voltage over the record. The 1 mA-class follower of the first design slewed near its 1 dB point. At 1.36 mA the follower comes close to cutting off for a moment in each period from about -6 dBm at ss_cold, while the gain has not yet fallen by 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -287,19 +329,19 @@ The compression testbench prints, at each input level, the follower's least drai
      - Source least drain-source voltage, -6 dBm
      - Source least drain-source voltage, 0 dBm
    * - ss_cold
-     - -2.24 dBm
-     - 1.12 mA
-     - 28 uA
-     - 0.351 V
-     - 0.217 V
+     - -4.00 dBm
+     - 0.81 mA
+     - 18 uA
+     - 0.369 V
+     - 0.291 V
    * - ff_hot
-     - -0.93 dBm
-     - 1.38 mA
-     - 110 uA
-     - 0.915 V
-     - 0.752 V
+     - -2.64 dBm
+     - 1.02 mA
+     - 69 uA
+     - 0.935 V
+     - 0.812 V
 
-The figures are from run B.
+The figures are from run C.
 
 Third-order intercept
 ---------------------
@@ -316,22 +358,22 @@ Two tones of equal available power at 1.4375 and 1.4625 GHz leave at 462.5 and 4
      - Product slope (dB/dB)
      - Tone slope (dB/dB)
    * - tt
-     - 5.28
-     - 5.49
-     - 2.911 to 2.949
-     - 0.978 to 0.981
+     - 4.04
+     - 4.16
+     - 2.927 to 2.960
+     - 0.966 to 0.970
    * - ss_cold
-     - 4.41
-     - 4.72
-     - 2.872 to 2.900
-     - 0.974 to 0.978
+     - 3.25
+     - 3.48
+     - 2.884 to 2.929
+     - 0.961 to 0.966
    * - ff_hot
-     - 6.64
-     - 6.72
-     - 2.954 to 2.990
-     - 0.982 to 0.984
+     - 5.27
+     - 5.27
+     - 2.972 to 3.002
+     - 0.972 to 0.975
 
-The figures are from ``make sweep-iip3`` on the sources of commit f93bd27 (doc/tables/iip3.csv, whose commit line reads f93bd27+changes because documents were being edited). The slopes are taken between the two levels, for both products and both tones. The tones' gain is 0.10 to 0.16 dB lower at -14 dBm per tone than at -20 dBm, so the intercept from the higher level is 0.08 to 0.31 dB above the one from the lower.
+The figures are from ``make sweep-iip3`` on the sources of commit 62f7ad2 (doc/tables/iip3.csv). The slopes are taken between the two levels, for both products and both tones. The tones' gain is 0.15 to 0.24 dB lower at -14 dBm per tone than at -20 dBm, so the intercept from the higher level is up to 0.23 dB above the one from the lower. The intercepts are 1.2 to 1.4 dB lower than with the 1.7 mA follower before (the same sweep on the sources of commit f93bd27).
 
 Pin characteristics
 -------------------
@@ -348,23 +390,23 @@ The ibias pin's compliance is the voltage left at the pin for the external sink 
      - clk2_ip, clk2_in, clk2_qp, clk2_qn (fF)
    * - tt
      - 0.575
-     - 84.79 to 84.94
-     - 61.24 to 61.29
+     - 92.77 to 94.55
+     - 70.37 to 70.48
    * - ss_cold
      - 0.387
-     - 81.18 to 81.36
-     - 57.67 to 57.71
+     - 88.90 to 90.66
+     - 66.54 to 66.64
    * - ff_hot
      - 0.783
-     - 88.15 to 88.29
-     - 64.63 to 64.68
+     - 96.39 to 98.20
+     - 74.03 to 74.14
 
-The figures are from ``make sweep-pins`` on the sources of commit f93bd27 (doc/tables/pins.csv). The 1.5 GHz pins carry about 24 fF more than the 0.4 GHz pins, the clock inputs' routes across the decoupling block to the core's edge. The ibias pin sits at the supply less the source-gate voltage of the mirror's diode-connected reference, so the compliance is least at ss_cold, with the lowest supply and the highest threshold.
+The figures are from ``make sweep-pins`` on the sources of commit 62f7ad2 (doc/tables/pins.csv). The 1.5 GHz pins carry about 23 fF more than the 0.4 GHz pins, the clock inputs' routes across the decoupling block to the core's edge, and clk1_qn about 1.5 fF less than the other three. The ibias pin sits at the supply less the source-gate voltage of the mirror's diode-connected reference, so the compliance is least at ss_cold, with the lowest supply and the highest threshold.
 
 Packaged supply
 ---------------
 
-The phases_supply testbench feeds the converter through 1 nH and 0.5 ohm in each of vdd and vss, against the 59 pF of MOS decoupling under the phase generator (gp_decap), and measures the half-height durations over the last 8 ns of a 16 ns run, after the leads' ringing near 0.5 GHz has settled. The worst of the eight phases is 0.191% at tt, 0.193% at ss_cold and 0.128% at ff_hot (run B), against 0.5% in the project's row halfheight_supply. A converter run at tt behind the same leads, made once by hand, gave a gain of 1.37 dB, a worst limited spur of -49.1 dBc (the 350 MHz image) and a worst clock tone of -19.8 dBc, against 1.29 dB, -56.6 dBc and -24.8 dBc with the ideal supply, because the two clock groups' supply currents modulate each other's edges through the shared leads.
+The phases_supply testbench feeds the converter through 1 nH and 0.5 ohm in each of vdd and vss, against the 59 pF of MOS decoupling under the phase generator (gp_decap), and measures the half-height durations over the last 8 ns of a 16 ns run, after the leads' ringing near 0.5 GHz has settled. The worst single pulse of the eight phases is 0.159% at tt, 0.198% at ss_cold and 0.123% at ff_hot (run C), against 0.5% in the project's row halfheight_supply. The converter_supply testbench runs the converter behind the same leads on a 40 ns record after 40 ns of settling, and its worst limited spur is -52.4 dBc at tt, -49.9 dBc at ss_cold and -51.6 dBc at ff_hot (run C), against -58.1, -56.6 and -60.3 dBc with the ideal supply, because the two clock groups' supply currents modulate each other's edges through the shared leads. The project's row spurs_supply holds it within -32 dBc.
 
 Model
 -----
@@ -412,7 +454,7 @@ The model bench (``signoff sim signoff/gaspath.toml model``) takes every paramet
      - -58.1
      - 1.70
 
-The figures are from run B. The readout node shares a = 0.054, 0.046 and 0.067 of each step with its path at tt, ss_cold and ff_hot, which takes 0.51, 0.47 and 0.59 dB off the wanted tone. Before the model had the charge sharing, it read 0.24 to 0.26 dB above the transistors of the earlier output side (``bash .ci/run`` at commit 19a1fab).
+The figures are from run C. The readout node shares a = 0.054, 0.046 and 0.067 of each step with its path at tt, ss_cold and ff_hot, which takes 0.51, 0.47 and 0.59 dB off the wanted tone. Before the model had the charge sharing, it read 0.24 to 0.26 dB above the transistors of the earlier output side (``bash .ci/run`` at commit 19a1fab).
 
 The model reproduces both results of the clock-imperfections paper. With the half-height duration held, 30 ps edges of any kind move its gain by less than 0.1 dB and its spurs by less than 1 dB. A 2-cycle width error raises only the tones around odd harmonics of f2, and a 4-cycle one raises the tones around every harmonic but the fourth. The same patterns appear on transistors when the bench's input clocks are skewed:
 
@@ -523,12 +565,12 @@ Layout
 
    gp_input_core: the 4 x 4 common-centroid array of 0.875 pF MIM units (top), the four switches on one rf bar and the res_high_po resistors (middle), and the phase generator (bottom).
 
-gp_input_core and gp_phase_gen are drawn by layout/gp_input_core.py from the sizes in the schematics. Both have zero DRC errors in the kit's KLayout deck and Magic's rules, and match their schematics in LVS (run B).
+gp_input_core and gp_phase_gen are drawn by layout/gp_input_core.py from the sizes in the schematics. Both have zero DRC errors in the kit's KLayout deck and Magic's rules, and match their schematics in LVS (run C).
 
 Deviations from the specification's description
 -----------------------------------------------
 
-The follower runs at 1.7 mA rather than the 1 mA that the specification describes, because the binding compression row and the noise figure stand over the description's bias. At -6 dBm the 2 pF load needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews (its 1 dB point was -6.09 dBm at ss_cold). At 1.7 mA the 1 dB point is -2.24 dBm at ss_cold and -0.93 dBm at ff_hot (run B). The bias is not higher because the converter is held within 12.7 mW at tt: the follower takes 1.7 mA x 1.8 V = 3.1 mW and the reference 0.18 mW.
+The follower runs at 1.36 mA at tt rather than the 1 mA that the specification describes, because the binding compression row stands over the description's bias. At -6 dBm the 2 pF load needs 2 pi x 450 MHz x 2 pF x 0.18 V = 1.02 mA of peak current, so a 1 mA follower slews (its 1 dB point was -6.09 dBm at ss_cold). At 1.36 mA the 1 dB point is -4.00 dBm at ss_cold and -2.64 dBm at ff_hot (run C). The bias is not higher because the converter is held within 13.5 mW at tt and the phase generators take what the width rows need: the follower takes 1.36 mA x 1.8 V = 2.44 mW and the reference 0.18 mW.
 
 The output switches are 36 um (23 ohm) rather than the input switches' size, for noise, so the two groups' switches differ while one phase generator cell drives both.
 
@@ -539,8 +581,8 @@ Limits
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise testbench runs .noise on the on-state path at 50 MHz, with input phase 0 and output phase 0 held on by DC clock levels. The model then folds the source and input switch noise over the clock harmonics (1.47 to 1.70 dB) and refers the rest of the noise to the input through the converter's gain rather than the on-state path's (3.0 to 3.2 dB more), with matched, sharp phases and the corner's Ron and C of path 0. Sharp phases fold the most noise, so the estimate errs high for that part. The ac run's capacitance of path 0 also holds the readout node, which the on-state path keeps connected (4.13 pF at tt). A second readout in the same deck, with every switch off, gives the readout capacitance at 450 MHz (219 fF at tt), and the model takes the difference as the path's capacitance and the readout's for its charge sharing.
 
-The follower and its current source make 44 to 50% of the on-state path's noise (run B), and the noise figure misses the 9 dB stretch row at ff_hot (9.93 dB) while it meets it at tt (8.63 dB) and ss_cold (7.70 dB).
+The follower and its current source make 45 to 55% of the on-state path's noise (run C), and the noise figure misses the 9 dB stretch row at ff_hot (10.43 dB) and tt (9.08 dB) while it meets it at ss_cold (8.09 dB).
 
-The switch gates reach 1.996 V at ff_hot for about 25 ps before each falling edge, 0.10 V above the supply and 0.2 V above the kit's 1.8 V device rating (run B). The project's row gate_peak holds them to 1.95 V and is not met. The peak is set by the edge rate of the last stage's input, and a slower edge would break the gate edge, power and width budgets (doc/attempts/).
+The switch gates reach 2.019 V at ff_hot for about 25 ps before each falling edge, 0.12 V above the supply and 0.22 V above the kit's 1.8 V device rating (run C). The project's row gate_peak holds them to 1.95 V and is not met. The peak is set by the edge rate of the last stage's input, and a slower edge would break the width and power budgets (doc/attempts/).
 
 The input frequency range is that of the sweep, 1.40 to 1.49 GHz. At 1.50 GHz the baseband falls to DC and the wanted tone lies on the 400 MHz clock.

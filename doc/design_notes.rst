@@ -373,8 +373,13 @@ Three sizings were recorded on the drawing (phases bench with ``--samples 0`` at
      - 0.28%
      - 14.19 mW (13.47 mW with the follower at 1.36 mA)
 
-The kept slice's stage terms are not within a few ps. Over the nine points the receiver's rise-minus-fall runs from 2.9 to 14.6 ps, the NAND's from 1.9 to 14.8 ps, the first inverter's from -5.1 to +2.9 ps, the second's from 4.2 to 14.9 ps and the last stage's from 8.1 to 12.6 ps. Their sum holds within 1 ps because the receiver's and the slice's terms now scale alike with process, not because each is small. Small terms at every point would need stages whose rise-minus-fall does not move with temperature, such as a receiver of two inverters in which each clock edge passes one rising and one falling stage; that receiver was not tried. The random sigma at ss_cold is above the 0.11% planned (next note).
+The kept slice's stage terms are not within a few ps. Over the nine points the receiver's rise-minus-fall runs from 2.9 to 14.6 ps, the NAND's from 1.9 to 14.8 ps, the first inverter's from -5.1 to +2.9 ps, the second's from 4.2 to 14.9 ps and the last stage's from 8.1 to 12.6 ps. Their sum holds within 1 ps because the receiver's and the slice's terms now scale alike with process, not because each is small. Small terms at every point would need stages whose rise-minus-fall does not move with temperature, such as a receiver of two inverters in which each clock edge passes one rising and one falling stage; that receiver was not tried. The random sigma is 0.122% of the period at ss_cold and 0.109% at ss, 1.7 V, 85 C by the contribution table (``make contributions`` on the sources of commit e887901), against 0.11% planned, with sigma squared times the input core's power at tt at 0.125 against 0.173 for the slice before. The mismatch rows hold with it: the worst of 16 samples is 0.305% at ss_cold, 0.279% at ss, 1.7 V, 85 C and 0.346% at ff, 1.7 V, -20 C.
 
 The gate edge was left to the rows. The kept last stage (20.1/19.6 um) drives the switch gate and wiring in 47 ps rising and 22 ps falling (10 to 90%) at ss_cold, against 37 ps before, and in 38 and 19 ps at tt. A wider last stage holds 3% of the width variance, and its power went to the middle stages, which hold most of it. The switch gates reach 2.02 V at ff_hot (1.996 V before), so gate_peak stays out of reach.
 
-The converter bench at tt, with vdd split by hand into three zero-volt sources for the input core, the output generator and the output buffer (a copy of the run folder of ``signoff sim signoff/gaspath.toml converter --corner tt``), gives 8.45 mW for the input core, 2.40 mW for the output generator and 2.62 mW for the follower, its mirror and the reference, 13.47 mW in all. The follower takes about 1.36 mA at tt, from 28 mirror fingers of 6.11 um (37 of 6 um before). At 1.36 mA the 560 um follower bootstraps less of its gate, and the model bench put the readout node at 260 fF at ff_hot, over its 0.25 pF budget, so the follower is 500 um, which gives 245 fF. Its 1 dB point at ss_cold is -4.0 dBm (compression bench), and the noise figure at ff_hot 10.43 dB (noise bench; 10.32 dB at 560 um and 9.93 dB with the 1.7 mA follower).
+The converter bench at tt, with vdd split by hand into three zero-volt sources for the input core, the output generator and the output buffer (a copy of the run folder of ``signoff sim signoff/gaspath.toml converter --corner tt``), gives 8.45 mW for the input core, 2.40 mW for the output generator and 2.62 mW for the follower, its mirror and the reference, 13.47 mW in all. The follower takes about 1.36 mA at tt, from 28 mirror fingers of 6.11 um (37 of 6 um before). At 1.36 mA the 560 um follower bootstraps less of its gate, and the model bench put the readout node at 260 fF at ff_hot, over its 0.25 pF budget, so the follower is 500 um, which gives 245 fF. Its 1 dB point at ss_cold is -4.0 dBm (compression bench), and the noise figure at ff_hot 10.43 dB (noise bench; 10.32 dB at 560 um and 9.93 dB with the 1.7 mA follower). At tt it is 9.08 dB, so the 9 dB stretch row is now missed at tt as well as at ff_hot.
+
+Sizes scaled in the extracted netlist against the drawing
+---------------------------------------------------------
+
+The first redesign was found by scaling the devices of the merged extraction, which keeps the old drawing's wiring and diffusion. It predicted the worst phase within -0.18 to +0.09% at tt and the eight crossings, but drawn and extracted it gave -0.59 to +0.09%, worst at ff, 1.7 V, -20 C, because devices up to twice as wide carry more drain and wiring capacitance than the scaled netlist held. Every later step was drawn and extracted before it was judged, and the netlist scaling was used only for the steps of the solve, each under about 20%.

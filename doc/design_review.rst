@@ -215,7 +215,7 @@ The converter with its margins in place was read again: the whole CI in a fresh 
    * - F14
      - The width sigma at ss_cold was 0.145 to 0.185% against 0.11%, with the second inverter, the NAND and the first inverter holding nine tenths of the variance.
      - Hides a miss at ss_cold
-     - Device area placed by the contribution table. The sigma came down to the figure in doc/tables/contributions.csv, still above 0.11% at ss_cold after three recorded sizings; it stands in signoff/pending with its best figure.
+     - Device area placed by the contribution table. The sigma came down to 0.122% at ss_cold and 0.109% at ss, 1.7 V, 85 C (doc/tables/contributions.csv), still above 0.11% at ss_cold after three recorded sizings; it stands in signoff/pending with its best figure.
      - ``make contributions`` and doc/tables/contributions.csv; the mismatch rows at ss_cold and at the two worst crossings
    * - F15
      - The 6.5 mW generator budget and the 35 ps gate edge made the middle stages slow and mismatch-sensitive.
