@@ -124,7 +124,7 @@ Operating conditions
      -
      - uA
 
-The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch runs use fixed seeds at tt, and those of the half-height duration also at ss_cold and ff_hot. The supply is ideal in every figure but those of the packaged supply below.
+The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The half-height duration is also characterised at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C. Mismatch runs use fixed seeds at tt, and those of the half-height duration also at ss_cold, ff_hot, ss at 1.7 V and 85 C, and ff at 1.7 V and -20 C. The supply is ideal in every figure but those of the packaged supply below.
 
 Electrical characteristics
 --------------------------

@@ -326,7 +326,7 @@ With the wider follower the compression bench at ff_hot stopped with "the gain f
 Converter behind a packaged supply
 ----------------------------------
 
-The phases_supply bench puts 1 nH and 0.5 ohm in each of vdd and vss between the corner's supply and the converter, against the 59 pF of decoupling in the core, and measures the widths over the last 8 ns of 16, after the leads' ringing near 0.5 GHz has settled. The converter was run once by hand at tt with the same leads, from a copy of benches/converter.sp whose vdd and vss sources were replaced by the leads (``signoff sim`` of that bench in a configuration kept outside the repository). Against the converter bench with its ideal supply at the same commit, the gain moved from 1.29 to 1.37 dB, the power from 12.69 to 12.65 mW, the worst limited spur from -56.6 dBc (at 50 MHz) to -49.1 dBc (the 350 MHz image), the even tones from -34.1 to -34.3 dBc, and the worst clock tone from -24.8 to -19.8 dBc. The image rises because the two clock groups' supply currents modulate each other's edges through the shared leads, which the decoupling reduces but does not remove. The spurs stay inside the -40 dBc stretch row. No row holds the converter behind leads.
+The phases_supply bench puts 1 nH and 0.5 ohm in each of vdd and vss between the corner's supply and the converter, against the 59 pF of decoupling in the core, and measures the widths over the last 8 ns of 16, after the leads' ringing near 0.5 GHz has settled. The converter was run once by hand at tt with the same leads, from a copy of benches/converter.sp whose vdd and vss sources were replaced by the leads (``signoff sim`` of that bench in a configuration kept outside the repository). Against the converter bench with its ideal supply at the same commit, the gain moved from 1.29 to 1.37 dB, the power from 12.69 to 12.65 mW, the worst limited spur from -56.6 dBc (at 50 MHz) to -49.1 dBc (the 350 MHz image), the even tones from -34.1 to -34.3 dBc, and the worst clock tone from -24.8 to -19.8 dBc. The image rises because the two clock groups' supply currents modulate each other's edges through the shared leads, which the decoupling reduces but does not remove. The spurs stay inside the -40 dBc stretch row. No row held the converter behind leads then; the project row spurs_supply now does, on the converter_supply testbench with a 40 ns record.
 
 Receiver placement after resizing
 ---------------------------------
@@ -336,7 +336,7 @@ With the receivers at their new sizes, the fresh-clone CI run of commit 5a589df 
 Crossings of the resized slice
 ------------------------------
 
-``make crossings`` on the sources of commit f93bd27 missed two of the five crossings: at ss, 1.7 V, 85 C the input phases came out up to 0.62% narrow (0.93% over 32 mismatch samples), and at ff, 1.9 V, -20 C up to 0.82% narrow (0.97%). The slice had been solved at tt, ss_cold and ff_hot alone, which lie on the diagonal where process and temperature move the N to P strength the same way, and the crossings move them against each other. One attempt stepped nine sizes at the three corners and both crossings and solved for all five (NAND n devices 27% wider, second inverter's p 11% wider and n 14% narrower, first inverter 12 and 21% narrower, last stage's n 17% narrower). On the drawn cells it gave input-group means of +0.08, -0.11, +0.22, -0.10 and -0.22% at tt, ss_cold, ff_hot and the two crossings, and drew 7.12 mW in the input group, but the mismatch row at ss_cold reached 0.5014% on its sample 16, over the 0.5% limit, so it was not taken. Both crossings stand in signoff/pending.
+``make crossings`` on the sources of commit f93bd27 missed two of the five crossings: at ss, 1.7 V, 85 C the input phases came out up to 0.62% narrow (0.93% over 32 mismatch samples), and at ff, 1.9 V, -20 C up to 0.82% narrow (0.97%). The slice had been solved at tt, ss_cold and ff_hot alone, which lie on the diagonal where process and temperature move the N to P strength the same way, and the crossings move them against each other. One attempt stepped nine sizes at the three corners and both crossings and solved for all five (NAND n devices 27% wider, second inverter's p 11% wider and n 14% narrower, first inverter 12 and 21% narrower, last stage's n 17% narrower). On the drawn cells it gave input-group means of +0.08, -0.11, +0.22, -0.10 and -0.22% at tt, ss_cold, ff_hot and the two crossings, and drew 7.12 mW in the input group, but the mismatch row at ss_cold reached 0.5014% on its sample 16, over the 0.5% limit, so it was not taken. Both crossings stood in signoff/pending until the slice was sized over every crossing (next note).
 
 Slice over every crossing of supply and temperature
 ---------------------------------------------------
@@ -347,7 +347,7 @@ A pulse's width error is the receiver's rise-minus-fall subtracted from the alte
 
 With receivers back near the first drawn size, every size was solved over tt and the eight crossings together: a step of each of the 14 device groups gave the change of the eight phases' widths at the nine points, and a minimax fit within a power cap, with the random sigma estimated device by device from the contribution table (its sensitivity times the kit's threshold sigma, scaled with the area), gave the next sizes. The steps are far from linear, so each fit was drawn, extracted and run again. The drawn slice then left phases 0 and 2 about 0.05% wider than 1 and 3 at every point, because the q receiver's outputs couple to each other more than the i receiver's and came about 0.3 ps late. 37 um of extra met2 in the i fold and 53 um in the ib fold (16 um before) load the i pair to match.
 
-Three sizings were recorded on the drawing (phases bench with ``--samples 0`` at tt and the eight crossings, and 16 mismatch samples at ss, -20 and 85 C, 1.7 V). Power is the converter bench's at tt with the follower at 1.7 mA, except for the first row, where it is the whole phases bench's.
+Three sizings were recorded on the drawing, each drawn and extracted with ``make layout`` and run with ``signoff sim signoff/gaspath.toml phases --corner ss_cold,ff_hot --at temp=-20,85 --at vdd=1.7,1.9 --samples 0``, the same at tt, and ``--corner ss_cold --at temp=-20,85 --samples 16`` for the mismatch columns (the first row's 32 samples came from a run without ``--samples``). Power is the converter bench's at tt with the follower at 1.7 mA, except for the first row, where it is the whole phases bench's.
 
 .. list-table::
    :header-rows: 1
