@@ -383,3 +383,8 @@ Sizes scaled in the extracted netlist against the drawing
 ---------------------------------------------------------
 
 The first redesign was found by scaling the devices of the merged extraction, which keeps the old drawing's wiring and diffusion. It predicted the worst phase within -0.18 to +0.09% at tt and the eight crossings, but drawn and extracted it gave -0.59 to +0.09%, worst at ff, 1.7 V, -20 C, because devices up to twice as wide carry more drain and wiring capacitance than the scaled netlist held. Every later step was drawn and extracted before it was judged, and the netlist scaling was used only for the steps of the solve, each under about 20%.
+
+Width sigma from a solve on the sensitivities
+---------------------------------------------
+
+After the kept sizing, a fourth solve took the random sigma at ss_cold from each device's sensitivity, recomputed at every step (the contribution bench's ±5 mV gate offsets, run in parallel on the merged extraction with the devices scaled), rather than from the area. It predicted 0.102% at 0.6 mW less power. Run at those sizes on the scaled netlist it gave 0.121%, the same as the kept slice, with the widths spread over 0.39%. The sigma changes that the solve relied on, about 2% of the sigma for a 15% step of one device, were of the size of the scatter of the ±5 mV differences (with the second inverter's n device 2% wider, ±5 mV offsets gave 0.7% less sigma and ±20 mV offsets 0.1% less), so the solve followed noise. It was not drawn. The power that it saved came from the last stage and the first inverter's p device, so the kept slice may have about 0.5 mW of power to trade for sigma, which was not tried.
