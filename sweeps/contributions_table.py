@@ -6,7 +6,7 @@ from pathlib import Path
 
 from gaspath import contributions
 from gaspath.contributions import STAGES, ContributionError
-from sweeps.tables import TableError, corner_list, provenance, write_table
+from sweeps.tables import TableError, corner_list, provenance, write_and_report
 
 TARGET = "contributions"
 SCRIPT = "sweeps/contributions_table.py"
@@ -152,23 +152,16 @@ def main():
     parser.add_argument("--command", required=True, help="the commands that made the folder")
     arguments = parser.parse_args()
 
-    try:
+    def made():
         if arguments.samples < 2:
             raise TableError("a sample sigma needs two samples or more")
         corners = corner_list(arguments.corners)
         if arguments.power not in corners:
             raise TableError(f"the power corner {arguments.power} is not a corner of the budget run")
-        notes, columns, rows, misses = render(arguments.folder, corners, corner_list(arguments.sampled),
-                                              arguments.samples, arguments.power)
-        write_table(arguments.output, provenance(TARGET, SCRIPT, arguments.command) + notes, columns, rows)
-    except (TableError, ContributionError, OSError) as error:
-        print(f"contributions table: {error}", file=sys.stderr)
-        return 1
+        return render(arguments.folder, corners, corner_list(arguments.sampled), arguments.samples, arguments.power)
 
-    print(f"wrote {arguments.output}")
-    for key, miss in misses.items():
-        print(f"contributions table: {key} missed: {miss}", file=sys.stderr)
-    return 1 if misses else 0
+    return write_and_report("contributions table", arguments.output, provenance(TARGET, SCRIPT, arguments.command),
+                            made, errors=(ContributionError,))
 
 
 if __name__ == "__main__":

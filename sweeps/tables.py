@@ -206,15 +206,24 @@ def table_main(label, description, target, script, render, levels=None, missed=s
     parser.add_argument("--command", required=True, help="the signoff sim command that made the folder")
     arguments = parser.parse_args()
 
-    try:
+    def made():
         extra = [levels(arguments.levels)] if levels else []
-        notes, columns, rows, misses = render(arguments.folder, corner_list(arguments.corners), *extra)
-        write_table(arguments.output, provenance(target, script, arguments.command) + notes, columns, rows)
-    except (TableError, OSError) as error:
+        return render(arguments.folder, corner_list(arguments.corners), *extra)
+
+    return write_and_report(label, arguments.output, provenance(target, script, arguments.command), made, missed)
+
+
+def write_and_report(label, output, heading, made, missed=str, errors=()):
+    """Write the table that made() returns under its heading lines, even when a point missed, and
+    return 1 when one did or when the table could not be made (TableError, OSError or errors)."""
+    try:
+        notes, columns, rows, misses = made()
+        write_table(output, heading + notes, columns, rows)
+    except (TableError, OSError, *errors) as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
 
-    print(f"wrote {arguments.output}")
+    print(f"wrote {output}")
     for key, miss in misses.items():
         print(f"{label}: {missed(key)} missed: {miss}", file=sys.stderr)
     return 1 if misses else 0
