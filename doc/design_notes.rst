@@ -388,3 +388,8 @@ Width sigma from a solve on the sensitivities
 ---------------------------------------------
 
 After the kept sizing, a fourth solve took the random sigma at ss_cold from each device's sensitivity, recomputed at every step (the contribution bench's ±5 mV gate offsets, run in parallel on the merged extraction with the devices scaled), rather than from the area. It predicted 0.102% at 0.6 mW less power. Run at those sizes on the scaled netlist it gave 0.121%, the same as the kept slice, with the widths spread over 0.39%. The sigma changes that the solve relied on, about 2% of the sigma for a 15% step of one device, were of the size of the scatter of the ±5 mV differences (with the second inverter's n device 2% wider, ±5 mV offsets gave 0.7% less sigma and ±20 mV offsets 0.1% less), so the solve followed noise. It was not drawn. The power that it saved came from the last stage and the first inverter's p device, so the kept slice may have about 0.5 mW of power to trade for sigma, which was not tried.
+
+Crossings table with a corner that it did not run
+-------------------------------------------------
+
+With the tt corner added to crossings/gaspath.toml for the contribution bench's power, the first table of the ten crossings listed tt as missed ("no systematic width error; no mismatch samples; no noise figure"), because crossings/table.py took every corner of the configuration. It now takes the corners that its command's ``--corner`` list names, and stops when that list is missing or names a corner that the configuration lacks (tests/test_crossings_table.py).
