@@ -3,7 +3,7 @@ gaspath datasheet
 
 gaspath is a 4-path frequency-translating down-converter for the SkyWater SKY130 process, an analog IP block for a software-defined radio receiver. A 1.45 GHz band from a 50 ohm source is sampled by four nfet_01v8_lvt switches, driven by 25% phases at f1 = 1.5 GHz, onto four 3.5 pF MIM path capacitors. Four more switches, driven by 25% phases at f2 = 0.4 GHz, read the capacitors in the opposite rotation into a pfet_01v8 source follower that drives 2 pF. The band leaves at f1 + f2 - fin = 450 MHz with its bandwidth unchanged and its spectrum inverted.
 
-The untrimmed image and harmonic spurs are set by how well the four phases' half-height durations match. Both phase generators build every phase from one NAND2 slice with a tapered buffer. The rise-minus-fall delays of the five stages from the clock receiver to the switch gate add with alternating signs, and the sizes hold their sum within 1 ps at tt and at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C, so the pulse width stays within 0.14% of a quarter period. The input switches, their capacitors and their phase generator form one drawn cell, gp_input_core, with common-centroid capacitors and matched clock routing.
+The untrimmed image and harmonic spurs are set by how well the four phases' half-height durations match. Both phase generators build every phase from one NAND2 slice with a tapered buffer. The rise-minus-fall delays of the five stages from the clock receiver to the switch gate add with alternating signs, and the sizes hold their sum within 1 ps at tt and at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C, so the pulse width stays within 0.14% of a quarter period with equal rise and fall times at the clock pins. The input switches, their capacitors and their phase generator form one drawn cell, gp_input_core, with common-centroid capacitors and matched clock routing.
 
 The block has no logic. The clocks come from outside, and nothing acts on a state during operation, so no logic testbench, timing library or OpenROAD flow applies.
 
@@ -93,7 +93,7 @@ Operating conditions
      - 0.4
      -
      - GHz
-   * - Clock edge, 10 to 90 %, into 100 ohm
+   * - Clock rise and fall time, 10 to 90 %, into 100 ohm, equal at each pin
      -
      - 40
      -
@@ -125,6 +125,8 @@ Operating conditions
      - uA
 
 The corners of every characterisation below are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). The half-height duration is also characterised at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C. Mismatch runs use fixed seeds at tt, and those of the half-height duration also at ss_cold, ff_hot, ss at 1.7 V and 85 C, and ff at 1.7 V and -20 C. The supply is ideal in every figure but those of the packaged supply below.
+
+The half-height figures hold for equal rise and fall times at every clock pin. Each receiver output follows its own pin's edges, so unequal rise and fall times widen or narrow all four phases of a group alike, and a large enough difference between them fails the 0.5% width limit. No figure below was measured with unequal edges.
 
 Electrical characteristics
 --------------------------
@@ -584,5 +586,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 The follower and its current source make 45 to 55% of the on-state path's noise (run C), and the noise figure misses the 9 dB stretch row at ff_hot (10.43 dB) and tt (9.08 dB) while it meets it at ss_cold (8.09 dB).
 
 The switch gates reach 2.019 V at ff_hot for about 25 ps before each falling edge, 0.12 V above the supply and 0.22 V above the kit's 1.8 V device rating (run C). The project's row gate_peak holds them to 1.95 V and is not met. The peak is set by the edge rate of the last stage's input, and a slower edge would break the width and power budgets (doc/attempts/).
+
+The gain figures hold once the follower's bias has settled through the mirror's gate filter (about 100 kohm and 1.8 pF, a time constant near 0.18 us), several of its time constants after the supply and ibias are applied. Until then the gain lies below its limit. No testbench characterises the start-up.
 
 The input frequency range is that of the sweep, 1.40 to 1.49 GHz. At 1.50 GHz the baseband falls to DC and the wanted tone lies on the 400 MHz clock.

@@ -25,7 +25,7 @@ The plan was reviewed before any design work, by reading and arithmetic alone. E
    * - R3
      - Tuning only the NAND to zero imbalance leaves a whole inverter's rise-minus-fall in the pulse width, about 4% of the period, and the corner, threshold and gate-load terms add 1.3% at ss_cold.
      - Blocks halfheight
-     - Every stage from the receiver to the switch gate has the same rise-to-fall ratio. The receiver counts as a stage, because its cross-coupled pair does not null its own imbalance, so the slice has five stages. The slow stages (the NAND and the second inverter) are sized so that their delays add up to those of the fast ones (the receiver, the first and the last inverter), which keeps the alternating sum of the imbalances near zero as the N to P strength moves. Differential receivers with cross-coupled inverters switch at the clock pair's crossing. The last stage was planned to drive the switch gate in 20 ps at ss_cold and does it in about 26 ps, which the width rows tolerate.
+     - Every stage from the receiver to the switch gate has the same rise-to-fall ratio. The receiver counts as a stage, because its cross-coupled pair does not null its own imbalance, so the slice has five stages. The slow stages (the NAND and the second inverter) are sized so that their delays add up to those of the fast ones (the receiver, the first and the last inverter), which keeps the alternating sum of the imbalances near zero as the N to P strength moves. The last stage was planned to drive the switch gate in 20 ps at ss_cold and does it in about 26 ps, which the width rows tolerate.
      - The phases bench at tt, ss_cold and ff_hot on the drawn cells, which prints each stage's rise-minus-fall and all eight widths; ``make crossings`` and doc/crossings.rst; the planted fault slice_mis_sized
    * - R4
      - At -6 dBm the 2 pF load needs 1.06 mA peak at 450 MHz, more than the 1 mA follower can give, and vcm = 0.30 V left too little headroom at ss_cold.
@@ -196,7 +196,7 @@ The landed design with its input core drawn was read again (netlists, layout scr
 Review of the margins stage
 ---------------------------
 
-The converter with its margins in place was read again: the whole CI in a fresh clone, the phases bench at every combination of 1.7 and 1.9 V with -20 and 85 C at ss and ff, a stage-by-stage decomposition of phase 0, each slice device's contribution to the width sigma, 64 mismatch samples at ss_cold, the power by block, and the route and decoupling resistances by a mesh solver on the GDS. F13 to F20 come from that reading, and R21 and R23 from a second reader of the plan that followed.
+The converter with its margins in place was read again: the whole CI in a fresh clone, the phases bench at every combination of 1.7 and 1.9 V with -20 and 85 C at ss and ff, a stage-by-stage decomposition of phase 0, each slice device's contribution to the width sigma, 64 mismatch samples at ss_cold, the power by block, and the route and decoupling resistances by a mesh solver on the GDS. F13 to F20 come from that reading, and R21 and R23 from a second reader of the plan that followed. F21 comes from a later reading of the datasheet against converter runs.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,8 @@ The converter with its margins in place was read again: the whole CI in a fresh 
      - Hides a miss
      - The post judges every pulse and prints each phase's worst, and the project row spurs_supply holds the converter's spurs behind 1 nH and 0.5 ohm leads on a 40 ns record.
      - The known answer of pulses alternating 25.6 and 24.4% (0.6%) in tests/test_phases.py; spurs_supply at every corner
+   * - F21
+     - The datasheet asked for no equal rise and fall at the clock pins, which every width needs, and gave no settling time for the follower's bias.
+     - Misleads the user
+     - Both conditions are in the datasheet.
+     - Documents only, no run

@@ -2,7 +2,7 @@
 
 gaspath is a 4-path frequency-translating down-converter for the SkyWater SKY130 process, built as an analog IP block for a software-defined radio receiver. Four nfet_01v8_lvt switches, driven by 25% phases at f1 = 1.5 GHz, sample a 1.45 GHz band from a 50 ohm source onto four 3.5 pF path capacitors. Four more switches, driven by 25% phases at f2 = 0.4 GHz, read the capacitors out in the opposite rotation into a PMOS source follower that drives 2 pF. The band leaves at f1 + f2 - fin = 450 MHz with its bandwidth unchanged and its spectrum inverted.
 
-The main figure is the untrimmed level of the image and harmonic spurs. These come from differences between the four phases' half-height durations, so both phase generators build every phase from the same NAND2 slice, with the clock whose rising edge starts the pulse on input a and the one whose falling edge ends it on input b. A pulse's half-height duration is a quarter period plus the alternating sum of the rise-minus-fall delays of the five stages from the clock receiver to the switch gate. Each term moves with the N to P strength, which temperature sets, in proportion to its stage's delay. The receivers are sized near their load, so that their term scales with process as the slice's stages do, and the sizes were solved so that the sum stays within 1 ps at tt and at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C. Differential receivers with cross-coupled inverters make both outputs of a clock pair switch near its crossing.
+The main figure is the untrimmed level of the image and harmonic spurs. These come from differences between the four phases' half-height durations, so both phase generators build every phase from the same NAND2 slice, with the clock whose rising edge starts the pulse on input a and the one whose falling edge ends it on input b. A pulse's half-height duration is a quarter period plus the alternating sum of the rise-minus-fall delays of the five stages from the clock receiver to the switch gate. Each term moves with the N to P strength, which temperature sets, in proportion to its stage's delay. The receivers are sized near their load, so that their term scales with process as the slice's stages do, and the sizes were solved so that the sum stays within 1 ps at tt and at ss and ff with every combination of 1.7 and 1.9 V and -20 and 85 C. Each receiver output follows its own pin's edge, so the widths need equal rise and fall times at the clock pins.
 
 ## Block diagram
 
